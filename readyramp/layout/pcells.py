@@ -17,11 +17,11 @@ class PCellError(Exception):
 
 def register(kit_path):
     """Register the kit's SG13_dev PCell library with the klayout module, once."""
-    if db.Library.library_by_name("SG13_dev") is not None:
-        return
     python = kit_path / "libs.tech" / "klayout" / "python"
     if not python.is_dir():
         raise PCellError(f"no KLayout PCell library in {python}")
+    if db.Library.library_by_name("SG13_dev") is not None:
+        return
 
     # the PCell code imports pya, which the klayout.db module stands in for outside the application
     sys.modules.setdefault("pya", db)

@@ -1,0 +1,100 @@
+# Layout generator
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from readyramp import cells, design, kit
+from readyramp.layout import cells as layouts
+from readyramp.layout import pcells, rows
+
+ROOT = Path(__file__).resolve().parent.parent
+METAL_TEXT = {(8, 25): (8, 0), (10, 25): (10, 0)}
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    paths = layouts.write(ROOT / "design/osc32m.json", tmp_path_factory.mktemp("gds"))
+    loaded = {}
+    for path in paths:
+        layout = db.Layout()
+        layout.read(str(path))
+        loaded[path.stem] = layout
+    return loaded
+
+
+@pytest.fixture(scope="module")
+def point():
+    return design.load(ROOT / "design/osc32m.json")
+
+
+def _region(layout, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(layout.top_cell().begin_shapes_rec(index))
+
+
+def test_both_cells_build(drawn):
+    assert sorted(drawn) == ["osc_cmc", "osc_latch"]
+    for name, layout in drawn.items():
+        assert layout.top_cell().name == name
+        assert len(list(layout.each_cell())) == 1
+        assert not layout.top_cell().bbox().empty()
+
+
+def test_every_port_labelled_on_metal(drawn, point):
+    for name, build in cells.CELLS.items():
+        layout = drawn[name]
+        found = {}
+        for text_layer, metal_layer in METAL_TEXT.items():
+            index = layout.find_layer(*text_layer)
+            if index is None:
+                continue
+            metal = _region(layout, metal_layer)
+            for shape in layout.top_cell().shapes(index).each():
+                if shape.is_text():
+                    point_at = shape.text.trans.disp
+                    on_metal = not metal.interacting(db.Region(db.Box(point_at, point_at).enlarged(1))).is_empty()
+                    found[shape.text.string] = found.get(shape.text.string, False) or on_metal
+        for port in build(point).ports:
+            assert found.get(port), f"{name}: port {port} has no label on metal"
+
+
+def test_gate_count_matches_netlist(drawn, point):
+    # one poly-over-active region for each MOS finger of the schematic
+    for name, build in cells.CELLS.items():
+        layout = drawn[name]
+        gates = (_region(layout, (5, 0)) & _region(layout, (1, 0))).merged()
+        fingers = sum(len(stack.gates) for stack in build(point).stacks)
+        assert gates.count() == fingers, name
+
+
+def test_cmc_has_one_ramp_capacitor(drawn, point):
+    mim = _region(drawn["osc_cmc"], (36, 0)).merged()
+    assert mim.count() == 1
+    cap = point["cmc"]["ramp_cap"]
+    box = mim.bbox()
+    assert (box.width(), box.height()) == (round(cap["w"] * 1000), round(cap["l"] * 1000))
+
+
+def test_nokit_fails(tmp_path, cases):
+    with pytest.raises(design.DesignError, match="nokit"):
+        layouts.write(cases / "design_nokit.json", tmp_path)
+
+
+def test_missing_pcell_library_fails(tmp_path):
+    with pytest.raises(pcells.PCellError, match="no KLayout PCell library"):
+        pcells.register(tmp_path)
+
+
+def test_port_without_terminal_fails(point):
+    description = cells.osc_cmc(point)
+    description.ports.append("SPARE")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    pcells.register(kit.kit(point["kit"])["path"])
+    cell = layout.create_cell("probe")
+    row = rows.place(layout, cell, description)
+    with pytest.raises(rows.RouteError, match="SPARE"):
+        rows.route(row)
