@@ -1,0 +1,106 @@
+Design review findings
+======================
+
+The oscillator was planned with the findings of two reviews already in it. This table
+keeps each finding next to the test or run that shows it fixed. A finding whose part is
+not built yet is marked open, and its case stands on the pending list (signoff/pending)
+until the part exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 10
+
+   * - ID
+     - Finding
+     - Test or run that shows it
+     - State
+   * - R1
+     - With a resistor on Q the comparator switched on the inverter threshold, not on
+       Ibias2, so the trim ran backwards and the supply moved the frequency.
+     - Q carries only NM0, the Ibias2 source and the inverter gate
+       (``tests/test_netlist.py::test_no_resistor_on_q``). The trip bench on the extracted
+       osc_cmc at 1.08, 1.20 and 1.32 V and at the Ibias2 of codes 0, 16 and 31
+       (``runs/trip.md``, checked by ``tests/test_reports.py``). The trim bench at
+       fast_cold and code 0 is not built yet.
+     - partly shown
+   * - R2
+     - The model put the trip and the comparator delay in the wrong place.
+     - The sizing model is not built yet (``unbuilt:sizer:ramp_model``).
+     - open
+   * - R3
+     - Equation 3.16 of the first thesis cannot predict the mirror knee within 5 %.
+     - The cascode forms are not built yet (``unbuilt:sizer:cascode_forms``).
+     - open
+   * - R4
+     - The trim range did not reach slow_hot while Ibias2 followed the code.
+     - The trim array and the coverage check are not built yet (``osc32m:spec:trim_step``).
+     - open
+   * - R5
+     - Threshold and temperature terms cancel only when MR is a scaled copy of NM0, and
+       the density offset that nulls the slope makes the frequency follow the MOS corner.
+     - The reference and the drift bench are not built yet (``osc32m:spec:drift``).
+     - open
+   * - R6
+     - Mismatch at the MSB step breaks the calibration.
+     - The trim array is not built yet (``osc32m:spec:cal_mc``).
+     - open
+   * - R7
+     - The last step of the calibration and its counting budget had no margin.
+     - The state machine is not built yet (``unbuilt:cal:rtl``).
+     - open
+   * - R8
+     - The Illinois reference could not bracket the calibrated code.
+     - The continuous-bias search is not built yet (``unbuilt:cal:illinois``).
+     - open
+   * - R9
+     - The sign-off run could not end within CI's time.
+     - The cost of the extracted core in simulated microseconds per core-second
+       (``runs/core.md``). Each whole sign-off run is timed by ``.ci/run``.
+     - partly shown
+   * - R10
+     - Start-up from EN could hold both latch inputs.
+     - osc_latch holds both reset lines high and CLK low while EN or READY is low, and
+       holds B low so that half 1 starts first (``cells/osc_latch.spice``). The core bench
+       starts the extracted halves and latch from EN (``runs/core.md``). The osc bench,
+       which stops and restarts with EN at every corner, is not built yet.
+     - partly shown
+   * - R11
+     - Faults and views could be caught or compared on stale builds.
+     - No fault or view is built yet (``unbuilt:fault:*``, ``unbuilt:view:verilog``).
+     - open
+
+Second review
+-------------
+
+Both cases were found by reading the plan. Neither part is built yet, so each rule below is
+carried in the reason of its pending row and must be met when the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 10
+
+   * - Case
+     - Finding
+     - Rule and where it stands
+     - State
+   * - 1
+     - The coverage bound leaves no room for mismatch at slow_hot and fast_cold. A part
+       whose untrimmed frequency is 2 % low at slow_hot ends near −2.9 % after calibration,
+       and no row sees it, because cal runs the corners without mismatch and cal_mc runs
+       mismatch only at tt.
+     - The coverage bounds of ``ready-ramp size`` must add three sigma of the untrimmed
+       frequency's mismatch, simulated at slow_hot and fast_cold
+       (``unbuilt:sizer:refine``), and ``ready-ramp characterise`` must run the
+       calibration with mismatch at both corners (``unbuilt:study:crossings``). The
+       comparator core's part of that mismatch is measured in ``runs/core_mismatch.md``.
+     - open
+   * - 2
+     - A calibration started together with EN counts a clock that has not settled, keeps
+       the MSB at fast_cold and ends about 15 % fast.
+     - The state machine must wait a fixed number of reference cycles after EN rises,
+       longer than the worst start-up, before its first window, and an Icarus case must
+       start CLK late (``unbuilt:cal:rtl``).
+     - open
