@@ -4,9 +4,13 @@ PYTHON ?= python3
 TOOL = $(PYTHON) -m readyramp.cli
 CONFIG = signoff/osc32m.toml
 
-.PHONY: all netlist layout signoff test check lock clean
+.PHONY: all install netlist layout signoff test check lock clean
 
 all: netlist layout signoff
+
+install:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pandas pytest klayout
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-deps -e .
 
 netlist:
 	$(TOOL) netlist

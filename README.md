@@ -1,0 +1,94 @@
+# ready-ramp
+
+ready-ramp is a sizing tool for current-mode relaxation oscillators on IHP SG13G2 at 1.2 V.
+It takes a frequency and trim specification and returns a sized, laid-out, extracted and
+signed-off oscillator. The first design is osc32m, a 32 MHz clock for sensor SoCs with a
+5-bit binary trim and a calibration state machine.
+
+## The design
+
+osc32m follows the current-mode oscillator of *Analysis and design of a high-frequency RC
+oscillator suitable for mass production* (Section 3.3). Two identical comparator halves
+take turns. In the active half, Ibias1 charges a cap_cmim ramp capacitor. The ramp drives
+the gate of NM0, whose drain Q is loaded only by the PMOS source of Ibias2, so Q rests near
+VDD until NM0 sinks Ibias2. Q then falls, the output inverter switches, the SR latch
+toggles, the ramp is reset and the other half starts. With negligible delays the frequency
+is Ibias1/(2·C·Vgs0).
+
+| Cell | Contents | State |
+|---|---|---|
+| `osc_cmc` | One comparator half: Ibias1 and Ibias2 PMOS sources, ramp cap_cmim, reset switch, NM0, output inverter | drawn, DRC, LVS and extraction pass |
+| `osc_latch` | NOR SR latch with enable gating and the CLK buffer | drawn, DRC, LVS and extraction pass |
+| `osc_ref` | Threshold-referenced bias current source with start-up | not built yet |
+| `osc_trim` | Regulated-cascode mirror with the 5-bit trim array | not built yet |
+| `osc32m` | Top cell | not drawn yet |
+
+### Ports of the cells
+
+| Cell | Port | Description |
+|---|---|---|
+| osc_cmc | VB1, VB2 | Gates of the Ibias1 and Ibias2 PMOS sources |
+| osc_cmc | RST | High resets the ramp to VSS |
+| osc_cmc | RAMP, Q | Ramp node and comparator node, brought out for the top cell and the benches |
+| osc_cmc | OUT | High once the ramp has passed the trip voltage |
+| osc_latch | C1, C2 | OUT of the two halves |
+| osc_latch | EN, READY | Both must be high to run; READY comes from the bias reference |
+| osc_latch | RST1, RST2 | Reset lines of the two halves, both high while stopped |
+| osc_latch | CLK | Clock output, low while stopped |
+
+Every cell also has VDD and VSS. While EN or READY is low, osc_latch holds one latch node
+low, so half 1 always starts first when the oscillator is enabled.
+
+### Layout
+
+`ready-ramp layout` draws each cell in one row with the kit's SG13_dev PCells, placed by
+klayout.db: a ptap1, the NMOS devices, the PMOS devices in one NWell and an ntap1. Sources
+and drains are routed down on Metal1 to a channel of Metal2 tracks below the row, gates up
+to a channel above it, and a net that needs both channels crosses the row in a gap between
+devices. Series and parallel gates share one multi-finger device. The ramp capacitor of
+osc_cmc is placed below its channel, with the ramp node on the top plate. Every port is
+labelled on Metal2. The ntap1 PCell draws an nBuLay that the kit's deck finds too narrow
+once the well is merged (NBL.a), so that layer is removed from the drawn cell.
+
+## Running it
+
+On a fresh machine with the tools of the chip image (ngspice, Magic, Netgen, KLayout,
+signoff) and the kit under `PDK_ROOT`, you run the main job on osc32m with
+
+    make install all
+
+which installs the Python packages and the tool, writes the netlists, draws the layouts and
+runs the sign-off of what exists. You run the tests with
+
+    make install check
+
+which also runs pytest and then the whole `signoff run signoff/osc32m.toml` on what it has
+just built, and fails when either fails. `.ci/run` installs the system packages first and
+then runs the same command.
+
+| Step | Command | Output |
+|---|---|---|
+| Netlist | `ready-ramp netlist` | cells/*.spice from design/osc32m.json |
+| Layout | `ready-ramp layout` | build/gds/*.gds |
+| Sign-off | `signoff run signoff/osc32m.toml` | build/signoff/osc32m/report.json |
+
+The design point design/osc32m.json holds the first sizes of the plan's budget until
+`ready-ramp size` exists. The netlists in cells/ are generated from it and committed.
+
+## Sign-off
+
+`signoff` is a tool that this project needs. It is installed with the chip image and is not
+part of this repository. It runs the kit's DRC deck, Magic and Netgen for LVS and
+extraction, and the benches over the specification's corners. Only a run whose last line
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list signoff/pending, which holds every row of the specification that is not met
+yet and every part that is not built yet. Its rows are printed by `.ci/run`.
+
+The specification is the locked file signoff/osc32m.limits.toml. While developing, you
+refresh it with `make lock`.
+
+## Packages
+
+The Python packages are numpy, scipy, pandas, pytest and klayout, all installed from PyPI
+into the interpreter that runs the flow (`PYTHON`, python3 by default). ngspice, Magic,
+Netgen and the KLayout application come with the chip image.
