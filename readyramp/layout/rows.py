@@ -1,10 +1,4 @@
 # Row placement and channel routing
-#
-# Every device of a cell sits in one row, NMOS first and PMOS after, with a ptap1 at the left
-# and an ntap1 at the right. Sources and drains run down on Metal1 to a channel of Metal2 tracks
-# below the row, gates run up to a channel above it, and a net that needs both channels crosses
-# the row on Metal1 in a gap between two devices. Vertical Metal1 never shares a column with
-# another net, so tracks and stubs only meet at their own vias.
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -199,7 +193,12 @@ def _intervals(points):
 
 
 def route(row):
-    """Draw tracks, stubs, crossings and port labels; return the routed extent."""
+    """Draw tracks, stubs, crossings and port labels; return the routed extent.
+
+    Sources and drains reach the channel below the row and gates the channel above it. A net
+    that needs both crosses the row on Metal1 in a free gap. No two nets share a Metal1 column,
+    so a stub meets tracks of other nets only across layers.
+    """
     used = {}
     for terminal in row.terminals:
         used.setdefault(terminal.net, []).append(terminal)
