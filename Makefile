@@ -4,7 +4,7 @@ PYTHON ?= python3
 TOOL = $(PYTHON) -m readyramp.cli
 CONFIG = signoff/osc32m.toml
 
-.PHONY: all install netlist layout signoff test check lock clean
+.PHONY: all install netlist layout signoff test benches trip core check lock clean
 
 all: netlist layout signoff
 
@@ -26,7 +26,20 @@ test:
 	$(PYTHON) -m pytest -q; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
-check: netlist layout test
+# trip voltage and core runs on the extracted cells, each checked by its report reader
+benches: trip core
+
+trip: layout
+	mkdir -p runs/raw
+	signoff sim $(CONFIG) trip --corner tt --at vdd=1.08,1.2,1.32 --at ibias2=8.39u,10u,11.51u > runs/raw/trip.txt
+	$(PYTHON) -m readyramp.reports trip runs/raw/trip.txt
+
+core: layout
+	mkdir -p runs/raw
+	signoff sim $(CONFIG) core --corner tt > runs/raw/core.txt
+	$(PYTHON) -m readyramp.reports core runs/raw/core.txt
+
+check: netlist layout test benches
 	signoff run $(CONFIG)
 
 # copy the locked specification while developing; CI uses the committed copy

@@ -23,8 +23,10 @@ First review
      - Q carries only NM0, the Ibias2 source and the inverter gate
        (``tests/test_netlist.py::test_no_resistor_on_q``). The trip bench on the extracted
        osc_cmc at 1.08, 1.20 and 1.32 V and at the Ibias2 of codes 0, 16 and 31
-       (``runs/trip.md``, checked by ``tests/test_reports.py``). The trim bench at
-       fast_cold and code 0 is not built yet.
+       (``runs/trip.md``, ``make trip``). At tt the trip moves by at most 0.41 % with the
+       supply and rises from 0.395 V to 0.412 V to 0.426 V with the code, and every corner
+       stays under 0.46 %. The report reader is tested in ``tests/test_reports.py``. The
+       trim bench at fast_cold and code 0 is not built yet.
      - partly shown
    * - R2
      - The model put the trip and the comparator delay in the wrong place.
@@ -57,9 +59,12 @@ First review
      - open
    * - R9
      - The sign-off run could not end within CI's time.
-     - The cost of the extracted core in simulated microseconds per core-second
-       (``runs/core.md``). Each whole sign-off run is timed by ``.ci/run``.
-     - partly shown
+     - The extracted core costs 0.113 simulated microseconds per core-second at a
+       0.05 ns step (``runs/core.md``), about a fifth of the plan's first probe, so the cal
+       bench does not fit its budget at that step (``miss:core_cost``). Halving the step
+       moves the frequency by −0.010 %. Each whole run of ``make install check`` is timed
+       by ``.ci/run``.
+     - open
    * - R10
      - Start-up from EN could hold both latch inputs.
      - osc_latch holds both reset lines high and CLK low while EN or READY is low, and
@@ -94,8 +99,11 @@ carried in the reason of its pending row and must be met when the part is built.
      - The coverage bounds of ``ready-ramp size`` must add three sigma of the untrimmed
        frequency's mismatch, simulated at slow_hot and fast_cold
        (``unbuilt:sizer:refine``), and ``ready-ramp characterise`` must run the
-       calibration with mismatch at both corners (``unbuilt:study:crossings``). The
-       comparator core's part of that mismatch is measured in ``runs/core_mismatch.md``.
+       calibration with mismatch at both corners (``unbuilt:study:crossings``). Over 30
+       seeds the extracted core alone spreads the frequency by a sigma of 0.62 % at
+       slow_hot and 0.73 % at fast_cold (``runs/core_mismatch.md``), so three sigma takes
+       about 2 % of the 3 % that the plan leaves on each side, before the reference and
+       the trim mirror add theirs. The case holds.
      - open
    * - 2
      - A calibration started together with EN counts a clock that has not settled, keeps

@@ -62,8 +62,9 @@ runs the sign-off of what exists. You run the tests with
 
     make install check
 
-which also runs pytest and then the whole `signoff run signoff/osc32m.toml` on what it has
-just built, and fails when either fails. `.ci/run` installs the system packages first and
+which also runs pytest, the trip and core benches with their report checks (`make
+benches`), and then the whole `signoff run signoff/osc32m.toml` on what it has just built,
+and fails when any of them fails. `.ci/run` installs the system packages first and
 then runs the same command.
 
 | Step | Command | Output |
@@ -74,6 +75,26 @@ then runs the same command.
 
 The design point design/osc32m.json holds the first sizes of the plan's budget until
 `ready-ramp size` exists. The netlists in cells/ are generated from it and committed.
+
+## Figures so far
+
+The two cells are measured on their extracted netlists with bench bias currents. Each
+report in runs/ gives its command, and `make benches` repeats the tt runs.
+
+| Figure | Value | Run |
+|---|---|---|
+| osc_cmc area | 426 um² | `signoff run signoff/osc32m.toml` |
+| osc_latch area | 376 um² | `signoff run signoff/osc32m.toml` |
+| Trip voltage at code 16, tt, 1.20 V | 0.412 V | runs/trip.md |
+| Largest supply deviation of the trip, 1.08 V to 1.32 V | 0.41 % at tt, 0.45 % over the corners | runs/trip.md |
+| Core frequency at mid-code currents, tt | 29.3 MHz | runs/core.md |
+| Core duty cycle, tt | 49.5 % | runs/core.md |
+| Core supply current, tt | 19.4 uA | runs/core.md |
+| Simulation cost of the core, 0.05 ns step | 0.113 simulated us per core-second | runs/core.md |
+| Core frequency sigma over 30 mismatch seeds | 0.62 % at slow_hot, 0.73 % at fast_cold | runs/core_mismatch.md |
+
+The core runs below the 30 MHz to 34 MHz window at the first sizes, because extraction adds
+about 9 fF to each ramp node. Sizing sets the final currents and capacitors.
 
 ## Sign-off
 
