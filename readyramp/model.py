@@ -1,0 +1,326 @@
+# Half-period, current and headroom model
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from scipy import integrate, optimize
+
+BOLTZMANN_Q = 8.617333262e-5
+VDS_FLOOR = 0.025
+FORM_LIMIT = 0.05
+
+
+class ModelError(Exception):
+    pass
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN_Q * (temp + 273.15)
+
+
+# Kit passives
+
+def mim_capacitance(kit_path, w, l, cap_corner="typ", temp=27.0):
+    """cap_cmim value in F from the kit's area and perimeter terms, at TEMP in C."""
+    models = Path(kit_path) / "libs.tech" / "ngspice" / "models"
+    try:
+        corners = (models / "cornerCAP.lib").read_text()
+        core = (models / "capacitors_mod.lib").read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read the kit's capacitor models: {error}") from None
+    section = re.search(rf"^\.LIB cap_{cap_corner}\s*$(.*?)^\.ENDL", corners, re.M | re.S | re.I)
+    if not section:
+        raise ModelError(f"the kit has no capacitor corner cap_{cap_corner}")
+    area = re.search(r"cap_carea\s*=\s*([-+\deE.]+)", section[1])
+    model = re.search(r"\.model cmim_core C \((.*?)\)", core)
+    if not area or not model:
+        raise ModelError("cannot read cap_carea or the cmim_core model from the kit")
+    values = dict(re.findall(r"(\w+)=([-+\deE.]+)", model[1]))
+    side = float(values["CJSW"])
+    tc1, tc2, tnom = float(values["TC1"]), float(values["TC2"]), float(values["TNOM"])
+    nominal = float(area[1]) * w * l + side * 2 * (w + l)
+    delta = temp - tnom
+    return nominal * (1 + tc1 * delta + tc2 * delta * delta)
+
+
+def wiring(extracted):
+    """Wiring capacitance of each net in an extracted netlist, in F, couplings counted on both nets."""
+    try:
+        text = Path(extracted).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read extracted netlist {extracted}: {error.strerror}") from None
+    total = {}
+    found = False
+    for line in text.splitlines():
+        if not line.startswith("Cw"):
+            continue
+        words = line.split()
+        try:
+            value = float(words[3])
+        except (IndexError, ValueError):
+            raise ModelError(f"{extracted}: cannot read wiring capacitor '{line}'") from None
+        for net in words[1:3]:
+            total[net] = total.get(net, 0.0) + value
+        found = True
+    if not found:
+        raise ModelError(f"{extracted} holds no wiring capacitance")
+    return total
+
+
+# Comparator and ramp
+
+def clamped(function, vds):
+    """Drain current below the table's first VDS falls linearly to zero."""
+    if vds >= VDS_FLOOR:
+        return function(vds)
+    return function(VDS_FLOOR) * max(vds, 0.0) / VDS_FLOOR
+
+
+def ramp_time(capacitance, current, start, stop):
+    """Time for CURRENT(v) to charge CAPACITANCE(v) from START to STOP."""
+    value, _ = integrate.quad(lambda v: capacitance(v) / current(v), start, stop, limit=200)
+    return value
+
+
+def comparator(pull_down, pull_up, ramp_current, ramp_capacitance, node_capacitance, start, vinv, vdd,
+               ramp_slope_time, crowbar=lambda vq: 0.0, floor=0.15):
+    """Slew Q from its resting level through VINV while the ramp keeps rising.
+
+    PULL_DOWN(vramp, vq) is NM0's current and PULL_UP(vq) the Ibias2 source's, both in A.
+    CROWBAR(vq) is the current that the output inverter draws with Q at its input. Q is followed
+    down to FLOOR so that the charges cover the whole fall.
+    """
+    # find the resting level where both currents balance
+    balance = lambda vq: pull_up(vq) - pull_down(start, vq)
+    if balance(vdd) >= 0:
+        rest = vdd
+    elif balance(vinv) <= 0:
+        raise ModelError(f"Q is already below Vinv at the ramp's start voltage {start:.3f} V")
+    else:
+        rest = optimize.brentq(balance, vinv, vdd, xtol=1e-6)
+
+    def slope(_, state):
+        vramp, vq = state[0], state[1]
+        up = pull_up(vq)
+        return [ramp_current(vramp) / ramp_capacitance(vramp), (up - pull_down(vramp, vq)) / node_capacitance,
+                up, crowbar(vq)]
+
+    def crossed(_, state):
+        return state[1] - vinv
+    crossed.direction = -1
+
+    def fallen(_, state):
+        return state[1] - floor
+    fallen.terminal = True
+    fallen.direction = -1
+
+    limit = 20 * ramp_slope_time
+    solution = integrate.solve_ivp(slope, (0.0, limit), [start, rest, 0.0, 0.0], method="LSODA",
+                                   events=[crossed, fallen], max_step=limit / 4000,
+                                   rtol=1e-7, atol=[1e-7, 1e-7, 1e-22, 1e-22])
+    if not solution.t_events[0].size or not solution.t_events[1].size:
+        raise ModelError("Q never fell through Vinv, so the half does not trip")
+    return Slew(solution.t_events[0][0], solution.y_events[0][0][0], rest, solution.t_events[1][0],
+                solution.y_events[1][0][2], solution.y_events[1][0][3])
+
+
+@dataclass
+class Slew:
+    t_cross: float
+    trip: float
+    rest: float
+    t_floor: float
+    q_up: float
+    q_crowbar: float
+
+
+def diode_vgs(lookup, current, size):
+    """Gate voltage of a diode-connected device carrying CURRENT; LOOKUP(vgs, vds) gives ID/W."""
+    balance = lambda v: size["w"] * lookup(v, v) - current
+    return optimize.brentq(balance, VDS_FLOOR + 0.01, 1.3, xtol=1e-6)
+
+
+def inverter_threshold(n_current, p_current, vdd):
+    """Input voltage at which the inverter's NMOS and PMOS currents are equal with output = input."""
+    balance = lambda v: n_current(v) - p_current(v)
+    return optimize.brentq(balance, 0.05, vdd - 0.05, xtol=1e-6)
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    cap: str = "typ"
+    res: str = "typ"
+
+
+@dataclass
+class Prediction:
+    corner: str
+    vgs0: float
+    vinv: float
+    q_rest: float
+    trip: float
+    t_ramp: float
+    t_cmp: float
+    t_latch: float
+    t_half: float
+    freq_mhz: float
+    branches: dict = field(default_factory=dict)
+
+    @property
+    def idd_ua(self):
+        return sum(self.branches.values())
+
+
+class Core:
+    """Two osc_cmc halves and osc_latch fed by bench PMOS diodes at given currents."""
+
+    def __init__(self, point, table, corner, latch, ramp_cap, wires, diode_currents):
+        self.point, self.table, self.corner = point, table, corner
+        self.latch, self.ramp_cap, self.wires = latch, ramp_cap, wires
+        self.diode_currents = diode_currents
+
+    def _id(self, kind, size, vgs, vds, vsb=0.0):
+        lookup = lambda v: self.table.lookup(kind, "id_w", size["l"], vgs, v, vsb, self.corner.temp)
+        return size["w"] * clamped(lookup, vds)
+
+    def _cap(self, kind, quantity, size, vgs, vds):
+        return size["w"] * self.table.lookup(kind, quantity, size["l"], vgs, max(vds, VDS_FLOOR), 0.0,
+                                             self.corner.temp)
+
+    def predict(self):
+        cmc = self.point["cmc"]
+        vdd, temp = self.corner.vdd, self.corner.temp
+        diode = self.point["bench"]["diode_p"]
+        lookup = lambda kind, size: (lambda vgs, vds: self.table.lookup(kind, "id_w", size["l"], vgs, vds, 0.0, temp))
+
+        # gate voltages of the two sources from the bench diodes
+        vsg1 = diode_vgs(lookup("pmos", diode), self.diode_currents[0], diode)
+        vsg2 = diode_vgs(lookup("pmos", diode), self.diode_currents[1], diode)
+        source1 = lambda v: self._id("pmos", cmc["source1"], vsg1, vdd - v)
+        source2 = lambda vq: self._id("pmos", cmc["source2"], vsg2, vdd - vq)
+        nm0 = lambda vramp, vq: self._id("nmos", cmc["nm0"], vramp, vq)
+        inverter_n = lambda v: self._id("nmos", cmc["inverter_n"], v, vdd / 2)
+        inverter_p = lambda v: self._id("pmos", cmc["inverter_p"], vdd - v, vdd / 2)
+
+        # inverter threshold and Vgs0 at the point where Q crosses it
+        vinv = inverter_threshold(lambda v: self._id("nmos", cmc["inverter_n"], v, v),
+                                  lambda v: self._id("pmos", cmc["inverter_p"], vdd - v, vdd - v), vdd)
+        ibias2 = source2(vinv)
+        vgs0 = self.table.vgs_for("nmos", ibias2 / cmc["nm0"]["w"], cmc["nm0"]["l"], vinv, temp=temp)
+
+        # ramp and comparator node capacitances
+        ramp_c = lambda v: (self.ramp_cap + self.wires.get("RAMP", 0.0)
+                            + self._cap("nmos", "cgg_w", cmc["nm0"], v, vdd)
+                            + self._cap("pmos", "cdd_w", cmc["source1"], vsg1, vdd - v)
+                            + self._cap("nmos", "cdd_w", cmc["reset"], 0.0, v))
+        q_mid = (vdd + vinv) / 2
+        q_c = (self.wires.get("Q", 0.0) + self._cap("nmos", "cdd_w", cmc["nm0"], vgs0, q_mid)
+               + self._cap("pmos", "cdd_w", cmc["source2"], vsg2, vdd - q_mid)
+               + self._cap("nmos", "cgg_w", cmc["inverter_n"], q_mid, vdd / 2)
+               + self._cap("pmos", "cgg_w", cmc["inverter_p"], vdd - q_mid, vdd / 2))
+
+        # ramp to a start point well below the trip, then slew Q
+        start = max(vgs0 - 10 * thermal_voltage(temp), 0.05)
+        t_start = ramp_time(ramp_c, source1, 0.0, start)
+        t_slow = ramp_time(ramp_c, source1, 0.0, vgs0)
+        crowbar = lambda vq: min(inverter_n(vq), inverter_p(vq))
+        slew = comparator(nm0, source2, source1, ramp_c, q_c, start, vinv, vdd, t_slow, crowbar)
+        t_cmp = t_start + slew.t_cross - t_slow
+
+        # latch delay from a comparator output to the other half's release
+        t_latch = self.latch["t_release_ns"] * 1e-9
+        t_half = t_start + slew.t_cross + t_latch
+        period = 2 * t_half
+
+        # charge of each branch over one period of one half
+        hold = max(t_half - t_start - slew.t_floor, 0.0)
+        q_ibias1 = (integrate.quad(ramp_c, 0.0, slew.trip)[0] + source1(slew.trip) * (t_half - t_start - slew.t_cross)
+                    + source1(0.0) * t_half)
+        q_before = integrate.quad(lambda v: nm0(v, vdd) * ramp_c(v) / source1(v), 0.0, start, limit=200)[0]
+        q_ibias2 = q_before + slew.q_up + source2(0.1) * hold + q_c * vdd
+        recharge = integrate.quad(lambda v: crowbar(v) * q_c / source2(v), 0.0, vdd - 0.05, limit=200)[0]
+        q_inverter = slew.q_crowbar + recharge + self.wires.get("OUT", 0.0) * vdd
+
+        branches = {
+            "ibias1": 2 * q_ibias1 / period * 1e6,
+            "ibias2": 2 * q_ibias2 / period * 1e6,
+            "inverters": 2 * q_inverter / period * 1e6,
+            "latch": 2 * self.latch["q_toggle_fc"] * 1e-15 / period * 1e6,
+        }
+        return Prediction(self.corner.name, vgs0, vinv, slew.rest, slew.trip, t_slow, t_cmp, t_latch, t_half,
+                          1e-6 / period, branches)
+
+
+# Regulated-cascode mirror
+
+def vds1_strong(ibias, beta2, vth2):
+    """Strong inversion: Vds1 = Vgs2 = sqrt(2 Ibias / beta2) + Vth2."""
+    return math.sqrt(2 * ibias / beta2) + vth2
+
+
+def vds1_weak(ibias, i0, zeta, temp):
+    """Weak inversion: Vds1 = Vgs2 = zeta (kT/q) ln(Ibias / I0), with the thermal voltage."""
+    return zeta * thermal_voltage(temp) * math.log(ibias / i0)
+
+
+def knee(vds1, vdsat3):
+    return vds1 + vdsat3
+
+
+def choose_form(ratio, errors):
+    """Region of NM2 from gm/ID over its subthreshold peak, refused when its form is off the table."""
+    region = "weak" if ratio > 0.8 else "strong" if ratio < 0.5 else "moderate"
+    if region == "moderate":
+        raise ModelError(f"NM2 sits in moderate inversion (gm/ID at {ratio:.2f} of its peak), so neither form holds")
+    if abs(errors[region]) > FORM_LIMIT:
+        raise ModelError(f"the {region} inversion form of Vds1 is {errors[region] * 100:+.1f} % off the table, "
+                         f"over the {FORM_LIMIT * 100:.0f} % limit")
+    return region
+
+
+@dataclass
+class Headroom:
+    region: str
+    vgs2: float
+    strong: float
+    weak: float
+    strong_error: float
+    weak_error: float
+    vds1: float
+    vdsat3: float
+    vout_min: float
+
+
+def cascode(table, nm2, nm3, ibias, iout, temp=27.0, vds2=0.6):
+    """Vds1 and the output knee of the regulated-cascode mirror, from the accepted form."""
+    vgs2 = table.vgs_for("nmos", ibias / nm2["w"], nm2["l"], vds2, temp=temp)
+
+    # strong inversion from Vth and a square-law beta fitted 0.3 V above it
+    vth2 = table.lookup("nmos", "vth", nm2["l"], vgs2, vds2, 0.0, temp)
+    reference = vth2 + 0.3
+    beta2 = 2 * nm2["w"] * table.lookup("nmos", "id_w", nm2["l"], reference, vds2, 0.0, temp) / 0.3 ** 2
+    strong = vds1_strong(ibias, beta2, vth2)
+
+    # weak inversion from the slope where gm/ID peaks, well below threshold
+    low = max(vth2 - 0.2, 0.05)
+    slope = table.lookup("nmos", "gm_id", nm2["l"], low, vds2, 0.0, temp)
+    zeta = 1 / (slope * thermal_voltage(temp))
+    i_low = nm2["w"] * table.lookup("nmos", "id_w", nm2["l"], low, vds2, 0.0, temp)
+    i0 = i_low * math.exp(-low / (zeta * thermal_voltage(temp)))
+    weak = vds1_weak(ibias, i0, zeta, temp)
+
+    # pick the region from gm/ID against its subthreshold peak
+    ratio = table.lookup("nmos", "gm_id", nm2["l"], vgs2, vds2, 0.0, temp) / slope
+    errors = {"strong": strong / vgs2 - 1, "weak": weak / vgs2 - 1}
+    region = choose_form(ratio, errors)
+    vds1 = strong if region == "strong" else weak
+
+    # NM3 saturates at its own Vdsat, with its source at Vds1
+    vgs3 = table.vgs_for("nmos", iout / nm3["w"], nm3["l"], 0.6, vsb=vds1, temp=temp)
+    vdsat3 = table.lookup("nmos", "vdsat", nm3["l"], vgs3, 0.6, vds1, temp)
+    return Headroom(region, vgs2, strong, weak, errors["strong"], errors["weak"], vds1, vdsat3, knee(vds1, vdsat3))
