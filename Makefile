@@ -4,7 +4,7 @@ PYTHON ?= python3
 TOOL = $(PYTHON) -m readyramp.cli
 CONFIG = signoff/osc32m.toml
 
-.PHONY: all install netlist layout signoff test benches trip core check lock clean
+.PHONY: all install netlist layout signoff test benches trip core tables extracted latch compare check lock clean
 
 all: netlist layout signoff
 
@@ -39,7 +39,23 @@ core: layout
 	signoff sim $(CONFIG) core --corner tt > runs/raw/core.txt
 	$(PYTHON) -m readyramp.reports core runs/raw/core.txt
 
-check: netlist layout test benches
+# device tables of every corner, cached under build/tables
+tables:
+	$(TOOL) tables
+
+extracted: layout
+	signoff extract $(CONFIG) osc_cmc osc_latch
+
+# one-time latch characterisation; its output design/osc_latch.timing.json is committed
+latch: layout
+	$(TOOL) characterise-latch
+
+# model against the extracted cells at tt, slow_hot and fast_cold, each figure within 5 %
+compare: tables extracted
+	mkdir -p runs/raw
+	$(TOOL) compare
+
+check: netlist layout test benches compare
 	signoff run $(CONFIG)
 
 # copy the locked specification while developing; CI uses the committed copy

@@ -30,12 +30,21 @@ First review
      - partly shown
    * - R2
      - The model put the trip and the comparator delay in the wrong place.
-     - The sizing model is not built yet (``unbuilt:sizer:ramp_model``).
-     - open
+     - The model trips at Vgs0 with Q at the inverter threshold, and t_cmp is Q slewing
+       from its resting level until OUT passes VDD/2. Against the extracted cells at tt,
+       slow_hot and fast_cold, Vgs0 is within 0.01 %, t_cmp within 3.6 %, the half period
+       within 0.6 % and the core current within 3.1 % (``runs/model.md``, ``make compare``,
+       run in CI). The closed-form t_cmp and ramp cases are in ``tests/test_model.py``. The
+       specification's model rows need the top cell (``osc32m:spec:model_freq``).
+     - shown on the core
    * - R3
      - Equation 3.16 of the first thesis cannot predict the mirror knee within 5 %.
-     - The cascode forms are not built yet (``unbuilt:sizer:cascode_forms``).
-     - open
+     - The model recomputes both forms of Vds1 against the tables, takes the one that
+       matches NM2's region and refuses it beyond 5 %, and reports Vds1 + Vdsat3
+       (``tests/test_model.py``: both forms and the knee against closed forms, each form
+       just inside and just past 5 %, and a stub device in each region). The mirror is not
+       drawn yet, so no bench finds the 1 % knee (``osc32m:spec:model_headroom``).
+     - partly shown
    * - R4
      - The trim range did not reach slow_hot while Ibias2 followed the code.
      - The trim array and the coverage check are not built yet (``osc32m:spec:trim_step``).

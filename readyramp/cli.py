@@ -17,6 +17,51 @@ def _layout(args):
         print(f"wrote {path}")
 
 
+def _tables(args):
+    from . import spec, spice, tables
+    try:
+        corners = spec.load(args.spec).corners
+        if args.corner:
+            corners = [corner for corner in corners if corner["name"] in args.corner]
+            missing = sorted(set(args.corner) - {corner["name"] for corner in corners})
+            if missing:
+                raise spec.SpecError(f"{args.spec} has no corner {', '.join(missing)}")
+        if args.jobs:
+            from concurrent.futures import ProcessPoolExecutor
+            with ProcessPoolExecutor(max_workers=args.jobs) as executor:
+                tables.build(corners, root=args.out, executor=executor)
+        else:
+            tables.build(corners, root=args.out)
+    except (spec.SpecError, spice.SpiceError, tables.TableError) as error:
+        print(f"ready-ramp: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
+
+
+def _characterise_latch(args):
+    from . import latch
+    try:
+        path = latch.characterise(args.corner.split(","), args.config, args.out)
+    except latch.LatchError as error:
+        print(f"ready-ramp: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
+    print(f"wrote {path}")
+
+
+def _compare(args):
+    from . import compare, model, reports, spec, tables
+    names = args.corner.split(",")
+    try:
+        table, worst, _ = compare.run(args.design, args.spec, args.config, args.latch, args.tables, args.extracted,
+                                      names, args.out)
+    except (compare.CompareError, model.ModelError, spec.SpecError, tables.TableError, reports.ReportError) as error:
+        print(f"ready-ramp: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
+    print(compare.markdown(table, worst))
+    failed = [name for name, result in worst.items() if not result.passed]
+    print(f"model over {compare.LIMIT_PCT:g} %: {', '.join(failed)}" if failed else f"model within {compare.LIMIT_PCT:g} %")
+    raise SystemExit(1 if failed else 0)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ready-ramp", description="Sizing tool for current-mode relaxation oscillators")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -30,6 +75,31 @@ def main(argv=None):
     layout.add_argument("--design", default="design/osc32m.json")
     layout.add_argument("--out", default="build/gds")
     layout.set_defaults(run=_layout)
+
+    tables = commands.add_parser("tables", help="build the device tables of every corner into build/tables")
+    tables.add_argument("--spec", default="signoff/osc32m.limits.toml")
+    tables.add_argument("--out", default="build/tables")
+    tables.add_argument("--corner", action="append", help="build only this corner (may be repeated)")
+    tables.add_argument("--jobs", type=int, help="corners built side by side (default: one per corner, up to the cores)")
+    tables.set_defaults(run=_tables)
+
+    characterise_latch = commands.add_parser("characterise-latch",
+                                             help="write the toggle delays and charge of osc_latch per corner")
+    characterise_latch.add_argument("--corner", default="tt,slow_hot,fast_cold", help="corners, with commas between them")
+    characterise_latch.add_argument("--config", default="signoff/osc32m.toml")
+    characterise_latch.add_argument("--out", default="design/osc_latch.timing.json")
+    characterise_latch.set_defaults(run=_characterise_latch)
+
+    compare = commands.add_parser("compare", help="compare the model with the extracted cells' benches")
+    compare.add_argument("--design", default="design/osc32m.json")
+    compare.add_argument("--spec", default="signoff/osc32m.limits.toml")
+    compare.add_argument("--config", default="signoff/osc32m.toml")
+    compare.add_argument("--latch", default="design/osc_latch.timing.json")
+    compare.add_argument("--tables", default="build/tables")
+    compare.add_argument("--extracted", default="build/extracted", help="folder that signoff extract wrote")
+    compare.add_argument("--corner", default="tt,slow_hot,fast_cold", help="corners, with commas between them")
+    compare.add_argument("--out", default="runs/raw/model")
+    compare.set_defaults(run=_compare)
 
     args = parser.parse_args(argv)
     try:

@@ -4,6 +4,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
 from scipy import integrate, optimize
 
 BOLTZMANN_Q = 8.617333262e-5
@@ -68,6 +69,16 @@ def wiring(extracted):
     return total
 
 
+def coupling(extracted, first, second):
+    """Wiring capacitance between two nets of an extracted netlist, in F."""
+    total = 0.0
+    for line in Path(extracted).read_text().splitlines():
+        words = line.split()
+        if line.startswith("Cw") and len(words) >= 4 and {words[1], words[2]} == {first, second}:
+            total += float(words[3])
+    return total
+
+
 # Comparator and ramp
 
 def clamped(function, vds):
@@ -84,12 +95,15 @@ def ramp_time(capacitance, current, start, stop):
 
 
 def comparator(pull_down, pull_up, ramp_current, ramp_capacitance, node_capacitance, start, vinv, vdd,
-               ramp_slope_time, crowbar=lambda vq: 0.0, floor=0.15):
+               ramp_slope_time, crowbar=lambda vq: 0.0, floor=0.15, miller=0.0, output=None, feedback=0.0):
     """Slew Q from its resting level through VINV while the ramp keeps rising.
 
     PULL_DOWN(vramp, vq) is NM0's current and PULL_UP(vq) the Ibias2 source's, both in A.
-    CROWBAR(vq) is the current that the output inverter draws with Q at its input. Q is followed
-    down to FLOOR so that the charges cover the whole fall.
+    CROWBAR(vq) is the current that the output inverter draws with Q at its input. MILLER is the
+    capacitance from Q to the ramp, which pulls the ramp back while Q falls. OUTPUT, when given,
+    is (capacitance, current(vq, vout)) of the output inverter's node, which is followed up to
+    VDD/2, and FEEDBACK the capacitance from Q to that node. Q is followed down to FLOOR so that
+    the charges cover the whole fall.
     """
     # find the resting level where both currents balance
     balance = lambda vq: pull_up(vq) - pull_down(start, vq)
@@ -99,30 +113,43 @@ def comparator(pull_down, pull_up, ramp_current, ramp_capacitance, node_capacita
         raise ModelError(f"Q is already below Vinv at the ramp's start voltage {start:.3f} V")
     else:
         rest = optimize.brentq(balance, vinv, vdd, xtol=1e-6)
+    out_c = output[0] if output else 1.0
 
     def slope(_, state):
-        vramp, vq = state[0], state[1]
+        vramp, vq, _, _, vout = state
         up = pull_up(vq)
-        return [ramp_current(vramp) / ramp_capacitance(vramp), (up - pull_down(vramp, vq)) / node_capacitance,
-                up, crowbar(vq)]
+        node_c = node_capacitance(vq) if callable(node_capacitance) else node_capacitance
+
+        # the ramp, Q and OUT share their coupling capacitances, so their slopes are solved together
+        matrix = numpy.array([[ramp_capacitance(vramp), -miller, 0.0],
+                              [-miller, node_c, -feedback],
+                              [0.0, -feedback, out_c]])
+        currents = numpy.array([ramp_current(vramp), up - pull_down(vramp, vq),
+                                output[1](vq, vout) if output else 0.0])
+        ramp_slope, node_slope, out_slope = numpy.linalg.solve(matrix, currents)
+        return [ramp_slope, node_slope, up, crowbar(vq), out_slope]
 
     def crossed(_, state):
         return state[1] - vinv
     crossed.direction = -1
 
+    def switched(_, state):
+        return state[4] - vdd / 2 if output else state[1] - vinv
+    switched.direction = 1 if output else -1
+
     def fallen(_, state):
-        return state[1] - floor
+        return state[1] - floor if state[4] > vdd / 2 or not output else 1.0
     fallen.terminal = True
     fallen.direction = -1
 
     limit = 20 * ramp_slope_time
-    solution = integrate.solve_ivp(slope, (0.0, limit), [start, rest, 0.0, 0.0], method="LSODA",
-                                   events=[crossed, fallen], max_step=limit / 4000,
-                                   rtol=1e-7, atol=[1e-7, 1e-7, 1e-22, 1e-22])
-    if not solution.t_events[0].size or not solution.t_events[1].size:
+    solution = integrate.solve_ivp(slope, (0.0, limit), [start, rest, 0.0, 0.0, 0.0], method="LSODA",
+                                   events=[crossed, switched, fallen], max_step=limit / 4000,
+                                   rtol=1e-7, atol=[1e-7, 1e-7, 1e-22, 1e-22, 1e-7])
+    if not all(times.size for times in solution.t_events):
         raise ModelError("Q never fell through Vinv, so the half does not trip")
-    return Slew(solution.t_events[0][0], solution.y_events[0][0][0], rest, solution.t_events[1][0],
-                solution.y_events[1][0][2], solution.y_events[1][0][3])
+    return Slew(solution.t_events[0][0], solution.y_events[0][0][0], rest, solution.t_events[2][0],
+                solution.y_events[2][0][2], solution.y_events[2][0][3], solution.t_events[1][0])
 
 
 @dataclass
@@ -133,6 +160,7 @@ class Slew:
     t_floor: float
     q_up: float
     q_crowbar: float
+    t_out: float
 
 
 def diode_vgs(lookup, current, size):
@@ -177,30 +205,51 @@ class Prediction:
 
 
 class Core:
-    """Two osc_cmc halves and osc_latch fed by bench PMOS diodes at given currents."""
+    """Two osc_cmc halves and osc_latch, their sources biased by PMOS diodes.
 
-    def __init__(self, point, table, corner, latch, ramp_cap, wires, diode_currents):
+    DIODES holds (size, current) of the diode that sets the gate of the Ibias1 source and of the
+    one that sets the Ibias2 source.
+    """
+
+    def __init__(self, point, table, corner, latch, ramp_cap, wires, diodes, miller_wire=0.0, out_wire=0.0,
+                 feedback_wire=0.0):
         self.point, self.table, self.corner = point, table, corner
         self.latch, self.ramp_cap, self.wires = latch, ramp_cap, wires
-        self.diode_currents = diode_currents
+        self.diodes = diodes
+        self.miller_wire, self.out_wire, self.feedback_wire = miller_wire, out_wire, feedback_wire
 
     def _id(self, kind, size, vgs, vds, vsb=0.0):
-        lookup = lambda v: self.table.lookup(kind, "id_w", size["l"], vgs, v, vsb, self.corner.temp)
-        return size["w"] * clamped(lookup, vds)
+        # the integration can overshoot a rail by microvolts, so gate voltages are held inside it
+        vgs = min(max(vgs, 0.0), self.corner.vdd)
+        lookup = lambda v: self.table.lookup(kind, "id_w", size["l"], vgs, v, vsb, self.corner.temp, size["w"])
+        return size["w"] * clamped(lookup, min(vds, self.corner.vdd))
+
+    def _latch_input(self, vdd):
+        """Mean gate capacitance that C1 and C2 of osc_latch present."""
+        from .cells import osc_latch
+        total = 0.0
+        for stack in osc_latch(self.point).stacks:
+            for gate in stack.gates:
+                if gate in ("C1", "C2"):
+                    size = {"w": stack.w, "l": stack.l}
+                    total += self._cap(stack.kind, "cgg_w", size, vdd / 2, vdd / 2)
+        return total / 2
 
     def _cap(self, kind, quantity, size, vgs, vds):
+        vgs = min(max(vgs, 0.0), self.corner.vdd)
         return size["w"] * self.table.lookup(kind, quantity, size["l"], vgs, max(vds, VDS_FLOOR), 0.0,
-                                             self.corner.temp)
+                                             self.corner.temp, size["w"])
 
     def predict(self):
         cmc = self.point["cmc"]
         vdd, temp = self.corner.vdd, self.corner.temp
-        diode = self.point["bench"]["diode_p"]
-        lookup = lambda kind, size: (lambda vgs, vds: self.table.lookup(kind, "id_w", size["l"], vgs, vds, 0.0, temp))
+        lookup = lambda kind, size: (lambda vgs, vds: self.table.lookup(kind, "id_w", size["l"], vgs, vds, 0.0, temp,
+                                                                        size["w"]))
 
-        # gate voltages of the two sources from the bench diodes
-        vsg1 = diode_vgs(lookup("pmos", diode), self.diode_currents[0], diode)
-        vsg2 = diode_vgs(lookup("pmos", diode), self.diode_currents[1], diode)
+        # gate voltages of the two sources from their diodes
+        (diode1, current1), (diode2, current2) = self.diodes
+        vsg1 = diode_vgs(lookup("pmos", diode1), current1, diode1)
+        vsg2 = diode_vgs(lookup("pmos", diode2), current2, diode2)
         source1 = lambda v: self._id("pmos", cmc["source1"], vsg1, vdd - v)
         source2 = lambda vq: self._id("pmos", cmc["source2"], vsg2, vdd - vq)
         nm0 = lambda vramp, vq: self._id("nmos", cmc["nm0"], vramp, vq)
@@ -211,30 +260,43 @@ class Core:
         vinv = inverter_threshold(lambda v: self._id("nmos", cmc["inverter_n"], v, v),
                                   lambda v: self._id("pmos", cmc["inverter_p"], vdd - v, vdd - v), vdd)
         ibias2 = source2(vinv)
-        vgs0 = self.table.vgs_for("nmos", ibias2 / cmc["nm0"]["w"], cmc["nm0"]["l"], vinv, temp=temp)
+        vgs0 = self.table.vgs_for("nmos", ibias2 / cmc["nm0"]["w"], cmc["nm0"]["l"], vinv, temp=temp, w=cmc["nm0"]["w"])
 
         # ramp and comparator node capacitances
         ramp_c = lambda v: (self.ramp_cap + self.wires.get("RAMP", 0.0)
                             + self._cap("nmos", "cgg_w", cmc["nm0"], v, vdd)
                             + self._cap("pmos", "cdd_w", cmc["source1"], vsg1, vdd - v)
                             + self._cap("nmos", "cdd_w", cmc["reset"], 0.0, v))
+        q_c = lambda vq: (self.wires.get("Q", 0.0) + self._cap("nmos", "cdd_w", cmc["nm0"], vgs0, vq)
+                          + self._cap("pmos", "cdd_w", cmc["source2"], vsg2, vdd - vq)
+                          + self._cap("nmos", "cgg_w", cmc["inverter_n"], vq, vdd / 2)
+                          + self._cap("pmos", "cgg_w", cmc["inverter_p"], vdd - vq, vdd / 2))
         q_mid = (vdd + vinv) / 2
-        q_c = (self.wires.get("Q", 0.0) + self._cap("nmos", "cdd_w", cmc["nm0"], vgs0, q_mid)
-               + self._cap("pmos", "cdd_w", cmc["source2"], vsg2, vdd - q_mid)
-               + self._cap("nmos", "cgg_w", cmc["inverter_n"], q_mid, vdd / 2)
-               + self._cap("pmos", "cgg_w", cmc["inverter_p"], vdd - q_mid, vdd / 2))
 
-        # ramp to a start point well below the trip, then slew Q
+        # NM0's gate-drain overlap, half its gate capacitance when off, and the Q to RAMP wiring
+        miller = self.miller_wire + 0.5 * self._cap("nmos", "cgg_w", cmc["nm0"], 0.0, q_mid)
+
+        # output node: inverter drains, the latch input it drives and their wiring
+        out_c = (self.wires.get("OUT", 0.0) + self.out_wire + self._latch_input(vdd)
+                 + self._cap("nmos", "cdd_w", cmc["inverter_n"], vdd / 2, vdd / 2)
+                 + self._cap("pmos", "cdd_w", cmc["inverter_p"], vdd / 2, vdd / 2))
+        out_current = lambda vq, vout: (self._id("pmos", cmc["inverter_p"], vdd - vq, vdd - vout)
+                                        - self._id("nmos", cmc["inverter_n"], vq, vout))
+
+        # ramp to a start point well below the trip, then slew Q until OUT passes VDD/2
         start = max(vgs0 - 10 * thermal_voltage(temp), 0.05)
         t_start = ramp_time(ramp_c, source1, 0.0, start)
         t_slow = ramp_time(ramp_c, source1, 0.0, vgs0)
         crowbar = lambda vq: min(inverter_n(vq), inverter_p(vq))
-        slew = comparator(nm0, source2, source1, ramp_c, q_c, start, vinv, vdd, t_slow, crowbar)
-        t_cmp = t_start + slew.t_cross - t_slow
+        feedback = (self.feedback_wire + 0.5 * self._cap("nmos", "cgg_w", cmc["inverter_n"], 0.0, vdd / 2)
+                    + 0.5 * self._cap("pmos", "cgg_w", cmc["inverter_p"], 0.0, vdd / 2))
+        slew = comparator(nm0, source2, source1, ramp_c, q_c, start, vinv, vdd, t_slow, crowbar,
+                          miller=miller, output=(out_c, out_current), feedback=feedback)
+        t_cmp = t_start + slew.t_out - t_slow
 
         # latch delay from a comparator output to the other half's release
         t_latch = self.latch["t_release_ns"] * 1e-9
-        t_half = t_start + slew.t_cross + t_latch
+        t_half = t_start + slew.t_out + t_latch
         period = 2 * t_half
 
         # charge of each branch over one period of one half
@@ -242,8 +304,8 @@ class Core:
         q_ibias1 = (integrate.quad(ramp_c, 0.0, slew.trip)[0] + source1(slew.trip) * (t_half - t_start - slew.t_cross)
                     + source1(0.0) * t_half)
         q_before = integrate.quad(lambda v: nm0(v, vdd) * ramp_c(v) / source1(v), 0.0, start, limit=200)[0]
-        q_ibias2 = q_before + slew.q_up + source2(0.1) * hold + q_c * vdd
-        recharge = integrate.quad(lambda v: crowbar(v) * q_c / source2(v), 0.0, vdd - 0.05, limit=200)[0]
+        q_ibias2 = q_before + slew.q_up + source2(0.1) * hold + integrate.quad(q_c, 0.0, vdd)[0]
+        recharge = integrate.quad(lambda v: crowbar(v) * q_c(v) / source2(v), 0.0, vdd - 0.05, limit=200)[0]
         q_inverter = slew.q_crowbar + recharge + self.wires.get("OUT", 0.0) * vdd
 
         branches = {
@@ -298,29 +360,29 @@ class Headroom:
 
 def cascode(table, nm2, nm3, ibias, iout, temp=27.0, vds2=0.6):
     """Vds1 and the output knee of the regulated-cascode mirror, from the accepted form."""
-    vgs2 = table.vgs_for("nmos", ibias / nm2["w"], nm2["l"], vds2, temp=temp)
+    vgs2 = table.vgs_for("nmos", ibias / nm2["w"], nm2["l"], vds2, temp=temp, w=nm2["w"])
 
     # strong inversion from Vth and a square-law beta fitted 0.3 V above it
-    vth2 = table.lookup("nmos", "vth", nm2["l"], vgs2, vds2, 0.0, temp)
+    vth2 = table.lookup("nmos", "vth", nm2["l"], vgs2, vds2, 0.0, temp, nm2["w"])
     reference = vth2 + 0.3
-    beta2 = 2 * nm2["w"] * table.lookup("nmos", "id_w", nm2["l"], reference, vds2, 0.0, temp) / 0.3 ** 2
+    beta2 = 2 * nm2["w"] * table.lookup("nmos", "id_w", nm2["l"], reference, vds2, 0.0, temp, nm2["w"]) / 0.3 ** 2
     strong = vds1_strong(ibias, beta2, vth2)
 
     # weak inversion from the slope where gm/ID peaks, well below threshold
     low = max(vth2 - 0.2, 0.05)
-    slope = table.lookup("nmos", "gm_id", nm2["l"], low, vds2, 0.0, temp)
+    slope = table.lookup("nmos", "gm_id", nm2["l"], low, vds2, 0.0, temp, nm2["w"])
     zeta = 1 / (slope * thermal_voltage(temp))
-    i_low = nm2["w"] * table.lookup("nmos", "id_w", nm2["l"], low, vds2, 0.0, temp)
+    i_low = nm2["w"] * table.lookup("nmos", "id_w", nm2["l"], low, vds2, 0.0, temp, nm2["w"])
     i0 = i_low * math.exp(-low / (zeta * thermal_voltage(temp)))
     weak = vds1_weak(ibias, i0, zeta, temp)
 
     # pick the region from gm/ID against its subthreshold peak
-    ratio = table.lookup("nmos", "gm_id", nm2["l"], vgs2, vds2, 0.0, temp) / slope
+    ratio = table.lookup("nmos", "gm_id", nm2["l"], vgs2, vds2, 0.0, temp, nm2["w"]) / slope
     errors = {"strong": strong / vgs2 - 1, "weak": weak / vgs2 - 1}
     region = choose_form(ratio, errors)
     vds1 = strong if region == "strong" else weak
 
     # NM3 saturates at its own Vdsat, with its source at Vds1
-    vgs3 = table.vgs_for("nmos", iout / nm3["w"], nm3["l"], 0.6, vsb=vds1, temp=temp)
-    vdsat3 = table.lookup("nmos", "vdsat", nm3["l"], vgs3, 0.6, vds1, temp)
+    vgs3 = table.vgs_for("nmos", iout / nm3["w"], nm3["l"], 0.6, vsb=vds1, temp=temp, w=nm3["w"])
+    vdsat3 = table.lookup("nmos", "vdsat", nm3["l"], vgs3, 0.6, vds1, temp, nm3["w"])
     return Headroom(region, vgs2, strong, weak, errors["strong"], errors["weak"], vds1, vdsat3, knee(vds1, vdsat3))

@@ -108,3 +108,57 @@ def test_wiring_sums_each_net(cases):
 def test_bad_extracted_netlist_fails(cases, case, words):
     with pytest.raises(model.ModelError, match=words):
         model.wiring(cases / case)
+
+
+class SquareLawTable:
+    """Stub device table: an EKV-style NMOS whose two limits are known in closed form."""
+
+    def __init__(self, vth=0.35, beta=200e-6, slope_factor=1.3):
+        self.vth, self.beta, self.n = vth, beta, slope_factor
+
+    def _current(self, vgs, w, l, temp):
+        ut = model.thermal_voltage(temp)
+        specific = 2 * self.n * self.beta * (w / l) * ut * ut
+        return specific * math.log1p(math.exp((vgs - self.vth) / (2 * self.n * ut))) ** 2
+
+    def lookup(self, kind, quantity, l, vgs, vds, vsb=0.0, temp=27.0, w=1.0):
+        if quantity == "id_w":
+            return self._current(vgs, w, l, temp) / w
+        if quantity == "vth":
+            return self.vth
+        if quantity == "vdsat":
+            return max(vgs - self.vth, 0.1)
+        if quantity == "gm_id":
+            step = 1e-4
+            return (math.log(self._current(vgs + step, w, l, temp)) - math.log(self._current(vgs - step, w, l, temp))) / (2 * step)
+        raise KeyError(quantity)
+
+    def vgs_for(self, kind, id_w, l, vds, vsb=0.0, temp=27.0, w=1.0):
+        from scipy import optimize
+        return optimize.brentq(lambda v: self._current(v, w, l, temp) / w - id_w, -0.5, 2.0, xtol=1e-9)
+
+
+def test_cascode_in_strong_inversion_takes_square_law():
+    table = SquareLawTable()
+    nm2, nm3 = {"w": 1.0, "l": 1.0}, {"w": 4.0, "l": 1.0}
+    result = model.cascode(table, nm2, nm3, ibias=2e-5, iout=2e-5)
+    assert result.region == "strong"
+    assert abs(result.strong_error) < 0.05
+    assert result.vds1 == pytest.approx(result.strong)
+    assert result.vout_min == pytest.approx(result.vds1 + result.vdsat3)
+
+
+def test_cascode_in_weak_inversion_takes_exponential():
+    table = SquareLawTable()
+    nm2, nm3 = {"w": 20.0, "l": 1.0}, {"w": 4.0, "l": 1.0}
+    result = model.cascode(table, nm2, nm3, ibias=2e-8, iout=2e-5)
+    assert result.region == "weak"
+    assert abs(result.weak_error) < 0.05
+    assert result.vds1 == pytest.approx(result.weak)
+
+
+def test_cascode_in_moderate_inversion_is_refused():
+    table = SquareLawTable()
+    nm2, nm3 = {"w": 1.0, "l": 1.0}, {"w": 4.0, "l": 1.0}
+    with pytest.raises(model.ModelError, match="moderate inversion"):
+        model.cascode(table, nm2, nm3, ibias=3e-7, iout=2e-5)

@@ -1,0 +1,12 @@
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "slow_hot"
+vdd = 1.08
+temp = 125

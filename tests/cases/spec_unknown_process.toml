@@ -1,0 +1,13 @@
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "slow_hot"
+process = "sss"
+vdd = 1.08
+temp = 125

@@ -63,8 +63,9 @@ runs the sign-off of what exists. You run the tests with
     make install check
 
 which also runs pytest, the trip and core benches with their report checks (`make
-benches`), and then the whole `signoff run signoff/osc32m.toml` on what it has just built,
-and fails when any of them fails. `.ci/run` installs the system packages first and
+benches`), the device tables and the model check (`make compare`), and then the whole
+`signoff run signoff/osc32m.toml` on what it has just built, and fails when any of them
+fails. `.ci/run` installs the system packages first and
 then runs the same command.
 
 | Step | Command | Output |
@@ -75,6 +76,26 @@ then runs the same command.
 
 The design point design/osc32m.json holds the first sizes of the plan's budget until
 `ready-ramp size` exists. The netlists in cells/ are generated from it and committed.
+
+## Sizing tool
+
+The tool predicts the oscillator from device tables before it sizes anything. `ready-ramp
+tables` sweeps sg13_lv_nmos and sg13_lv_pmos over W, L, VGS, VDS and VSB at every corner of
+the specification and at −40, 0, 27, 85 and 125 °C, one ngspice process and one model load a
+corner, and caches the result under build/tables/ with the checksums of the kit's model files.
+The model (readyramp/model.py) computes Vgs0, the ramp time, the comparator delay t_cmp, the
+latch delay and the supply current branch by branch, and the headroom of the regulated-cascode
+mirror from whichever form of Vds1 matches NM2's region. `ready-ramp compare` checks it
+against the extracted cells at tt, slow_hot and fast_cold, and fails beyond 5 %.
+
+| Step | Command | Output |
+|---|---|---|
+| Tables | `ready-ramp tables` | build/tables/CORNER.npz, about 2 minutes on 8 cores |
+| Latch characterisation | `ready-ramp characterise-latch` | design/osc_latch.timing.json, committed |
+| Model check | `ready-ramp compare` | the model against the trip, half and core benches |
+
+`readyramp/corners.py` reduces per-corner figures to the worst one for each row of the
+specification, the least margin for a bounded row and the largest value for a measured one.
 
 ## Figures so far
 
@@ -92,6 +113,10 @@ report in runs/ gives its command, and `make benches` repeats the tt runs.
 | Core supply current, tt | 19.4 uA | runs/core.md |
 | Simulation cost of the core, 0.05 ns step | 0.113 simulated us per core-second | runs/core.md |
 | Core frequency sigma over 30 mismatch seeds | 0.62 % at slow_hot, 0.73 % at fast_cold | runs/core_mismatch.md |
+| t_cmp at tt | 2.46 ns, 14 % of the half period | runs/half.md |
+| Latch release delay at tt | 0.50 ns and 0.58 ns for the two toggles | runs/latch.md |
+| Model error, worst of tt, slow_hot and fast_cold | Vgs0 0.01 %, t_cmp 3.6 %, half period 0.6 %, current 3.1 % | runs/model.md |
+| Table build, five corners | 126 s on 8 cores | runs/tables.md |
 
 The core runs below the 30 MHz to 34 MHz window at the first sizes, because extraction adds
 about 9 fF to each ramp node. Sizing sets the final currents and capacitors.
