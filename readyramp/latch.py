@@ -1,11 +1,11 @@
 # Latch characterisation
 import json
-import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+from . import reports
 
 BENCH = "latch"
 DECK = "benches/latch.sp"
@@ -27,10 +27,6 @@ FIGURES = {
 }
 SUPPLY = "supply_v"
 
-TRAILER = "Not a sign-off."
-RUN = re.compile(r"^(?P<head>[^:]+):(?P<figures>.*)$")
-FIGURE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
-
 
 class LatchError(Exception):
     pass
@@ -40,44 +36,21 @@ def command(corners, config=CONFIG):
     return ["signoff", "sim", config, BENCH, "--corner", ",".join(corners)]
 
 
-def _figures(text, where):
-    figures = {}
-    for item in text.split(","):
-        match = FIGURE.match(item)
-        if not match:
-            raise LatchError(f"{where}: cannot read '{item.strip()}' as name=value")
-        name, value = match["name"], match["value"]
-        try:
-            number = float(value)
-        except ValueError:
-            raise LatchError(f"{where}: figure {name} is '{value}', not a number") from None
-        if not math.isfinite(number):
-            raise LatchError(f"{where}: figure {name} is '{value}'")
-        if name in figures:
-            raise LatchError(f"{where}: figure {name} is given twice")
-        figures[name] = number
-    return figures
-
-
 def parse(text, corners, source="signoff output"):
     """Return {corner: {name: value}} from the text that 'signoff sim' printed for the latch bench."""
+    try:
+        found = reports.parse(text, BENCH, source, empty=True)
+    except reports.ReportError as error:
+        raise LatchError(str(error)) from None
     runs = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.startswith(TRAILER):
-            continue
-        where = f"{source}:{number}"
-        match = RUN.match(line)
-        words = match["head"].split() if match else []
-        if len(words) != 2:
-            raise LatchError(f"{where}: not a run line of one corner: '{line.strip()}'")
-        bench, corner = words
-        if bench != BENCH:
-            raise LatchError(f"{where}: run of bench {bench}, expected {BENCH}")
-        if corner not in corners:
-            raise LatchError(f"{where}: run at corner {corner}, which was not asked for")
-        if corner in runs:
-            raise LatchError(f"{where}: a second run at corner {corner}")
-        runs[corner] = _figures(match["figures"], where)
+    for run in found:
+        if run.head.split()[1:] != [run.corner]:
+            raise LatchError(f"{source}: not a run line of one corner: '{run.head}'")
+        if run.corner not in corners:
+            raise LatchError(f"{source}: run at corner {run.corner}, which was not asked for")
+        if run.corner in runs:
+            raise LatchError(f"{source}: a second run at corner {run.corner}")
+        runs[run.corner] = run.figures
 
     missing = [corner for corner in corners if corner not in runs]
     if missing:

@@ -63,18 +63,13 @@ def _figures(text, where):
     return figures
 
 
-def read(path, bench):
-    """Read the runs of BENCH from the text that 'signoff sim' printed."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ReportError(f"cannot read {path}: {error.strerror}") from None
-
+def parse(text, bench, source="signoff output", empty=False):
+    """Return the runs of BENCH in the text that 'signoff sim' printed; no run is an error unless EMPTY."""
     runs = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.startswith(TRAILER):
             continue
-        where = f"{path}:{number}"
+        where = f"{source}:{number}"
         match = RUN.match(line)
         words = match["head"].split() if match else []
         if len(words) < 2:
@@ -83,9 +78,18 @@ def read(path, bench):
             raise ReportError(f"{where}: run of bench {words[0]}, expected {bench}")
         runs.append(Run(words[0], words[1], match["head"].strip(), _figures(match["figures"], where)))
 
-    if not runs:
-        raise ReportError(f"{path} holds no runs of {bench}")
+    if not runs and not empty:
+        raise ReportError(f"{source} holds no runs of {bench}")
     return runs
+
+
+def read(path, bench):
+    """Read the runs of BENCH from a file of 'signoff sim' output."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}") from None
+    return parse(text, bench, str(path))
 
 
 def _match(value, choices, tolerance):
