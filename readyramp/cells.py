@@ -12,10 +12,22 @@ class Stack:
     l: float
     strips: list
     gates: list
+    merged: bool = False
 
     def fingers(self):
+        """Yield (name, drain, gate, source, fingers) of each device the stack stands for."""
+        if self.merged:
+            yield self.name, self.strips[1], self.gates[0], self.strips[0], len(self.gates)
+            return
         for index, gate in enumerate(self.gates):
-            yield f"{self.name}{index}" if len(self.gates) > 1 else self.name, self.strips[index + 1], gate, self.strips[index]
+            name = f"{self.name}{index}" if len(self.gates) > 1 else self.name
+            yield name, self.strips[index + 1], gate, self.strips[index], 1
+
+
+def leg(name, unit, count, drain, gate, source="VSS"):
+    """One wide device of COUNT fingers, each exactly as wide as the unit device."""
+    strips = [source if index % 2 == 0 else drain for index in range(count + 1)]
+    return Stack(name, "nmos", unit["w"], unit["l"], strips, [gate] * count, merged=True)
 
 
 @dataclass
@@ -28,11 +40,29 @@ class Capacitor:
 
 
 @dataclass
+class Resistor:
+    name: str
+    w: float
+    l: float
+    first: str
+    second: str
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    nets: list
+
+
+@dataclass
 class Cell:
     name: str
     ports: list
     stacks: list
     capacitors: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
 
     def nets(self):
         names = set(self.ports)
@@ -41,6 +71,8 @@ class Cell:
             names.update(stack.gates)
         for capacitor in self.capacitors:
             names.update([capacitor.top, capacitor.bottom])
+        for resistor in self.resistors:
+            names.update([resistor.first, resistor.second])
         return names
 
 
@@ -88,4 +120,97 @@ def osc_latch(point):
     return Cell("osc_latch", ["VDD", "VSS", "C1", "C2", "EN", "READY", "RST1", "RST2", "CLK"], stacks)
 
 
-CELLS = {"osc_cmc": osc_cmc, "osc_latch": osc_latch}
+def osc_ref(point):
+    """Threshold-referenced current source: MR's Vgs across R_ref sets the current.
+
+    The follower MF holds MR's gate at the top of R_ref and the PMOS mirror returns the resistor
+    current to MR. X is high while the loop is off, which turns the weak start-up device on and
+    keeps READY low. The start-up leg's enable switch sits on its drain side, so enabling couples
+    X up rather than down and READY does not glitch.
+    """
+    size = point["ref"]
+    resistor = size["resistor"]
+    n, p = size["logic_n"], size["logic_p"]
+    stacks = [
+        Stack("MNI", "nmos", n["w"], n["l"], ["VSS", "ENB"], ["EN"]),
+        Stack("MR", "nmos", size["mr"]["w"], size["mr"]["l"], ["VSS", "D"], ["G"]),
+        Stack("MF", "nmos", size["follower"]["w"], size["follower"]["l"], ["G", "VP"], ["D"]),
+        Stack("MSS", "nmos", size["startup_sense"]["w"], size["startup_sense"]["l"], ["VSS", "X"], ["G"]),
+        Stack("MSU", "nmos", size["startup"]["w"], size["startup"]["l"], ["VSS", "SU"], ["X"]),
+        Stack("MSE", "nmos", size["switch_n"]["w"], size["switch_n"]["l"], ["SU", "VP"], ["EN"]),
+        Stack("MED", "nmos", size["switch_n"]["w"], size["switch_n"]["l"], ["VSS", "D"], ["ENB"]),
+        Stack("MNY", "nmos", n["w"], n["l"], ["VSS", "READY", "VSS"], ["X", "ENB"]),
+        Stack("MPI", "pmos", p["w"], p["l"], ["VDD", "ENB"], ["EN"]),
+        Stack("MPA", "pmos", size["mirror_p"]["w"], size["mirror_p"]["l"], ["VDD", "VP"], ["VP"]),
+        Stack("MPB", "pmos", size["mirror_p"]["w"], size["mirror_p"]["l"], ["VDD", "D"], ["VP"]),
+        Stack("MSL", "pmos", size["startup_pull"]["w"], size["startup_pull"]["l"], ["VDD", "X"], ["ENB"]),
+        Stack("MEP", "pmos", size["switch_p"]["w"], size["switch_p"]["l"], ["VDD", "VP"], ["EN"]),
+        Stack("MEX", "pmos", size["switch_p"]["w"], size["switch_p"]["l"], ["VDD", "X"], ["EN"]),
+        Stack("MPY", "pmos", 2 * p["w"], p["l"], ["VDD", "RP", "READY"], ["X", "ENB"]),
+    ]
+    count = resistor["segments"]
+    nodes = ["G"] + [f"R{index}" for index in range(1, count)] + ["VSS"]
+    resistors = [Resistor(f"R{index}", resistor["w"], resistor["l"], nodes[index], nodes[index + 1])
+                 for index in range(count)]
+    return Cell("osc_ref", ["VDD", "VSS", "EN", "VP", "READY"], stacks, resistors=resistors)
+
+
+TRIM_BITS = 5
+
+
+def osc_trim(point):
+    """Regulated-cascode NMOS mirror with the binary trim legs and the untrimmed copy for Ibias2.
+
+    Every leg is made of unit devices that share the input diode's gate and length. Leg k holds
+    2**k units behind a switch driven by TRIMk; the base leg and the copy are wide devices at the
+    same current density. NM2 holds each output node at its own Vgs, and NM3 passes the current
+    to the PMOS diode that sets the gates of the comparator sources.
+    """
+    size = point["trim"]
+    unit = size["unit"]
+    stacks = [
+        leg("NMI", unit, size["input_units"], "NG", "NG"),
+        leg("NMB", unit, size["base_units"], "S1", "NG"),
+        leg("NMC", unit, size["base_units"], "S2", "NG"),
+    ]
+    for bit in range(TRIM_BITS):
+        for index in range(2 ** bit):
+            stacks.append(Stack(f"NU{bit}_{index}", "nmos", unit["w"], unit["l"], ["VSS", f"U{bit}"], ["NG"]))
+        stacks.append(Stack(f"NS{bit}", "nmos", size["switch"]["w"], size["switch"]["l"], [f"U{bit}", "S1"],
+                            [f"TRIM{bit}"]))
+    amplifier, cascode = size["amplifier"], size["cascode"]
+    for suffix, node in (("1", "S1"), ("2", "S2")):
+        stacks += [
+            Stack(f"NA{suffix}", "nmos", amplifier["w"], amplifier["l"], ["VSS", f"A{suffix}"], [node]),
+            Stack(f"NK{suffix}", "nmos", cascode["w"], cascode["l"], [node, f"O{suffix}"], [f"A{suffix}"]),
+        ]
+    source = size["amplifier_source"]
+    stacks += [
+        Stack("PI", "pmos", size["input_source"]["w"], size["input_source"]["l"], ["VDD", "NG"], ["VP"]),
+        Stack("PA1", "pmos", source["w"], source["l"], ["VDD", "A1"], ["VP"]),
+        Stack("PA2", "pmos", source["w"], source["l"], ["VDD", "A2"], ["VP"]),
+        Stack("PD1", "pmos", size["diode1"]["w"], size["diode1"]["l"], ["VDD", "VB1"], ["VB1"]),
+        Stack("PD2", "pmos", size["diode2"]["w"], size["diode2"]["l"], ["VDD", "VB2"], ["VB2"]),
+    ]
+    # the cascodes deliver into the PMOS diodes
+    stacks = [Stack(s.name, s.kind, s.w, s.l, [("VB1" if net == "O1" else "VB2" if net == "O2" else net)
+                                               for net in s.strips], s.gates, s.merged) for s in stacks]
+    ports = ["VDD", "VSS", "VP"] + [f"TRIM{bit}" for bit in range(TRIM_BITS)] + ["VB1", "VB2"]
+    return Cell("osc_trim", ports, stacks)
+
+
+def osc32m(point):
+    """Top cell: reference, trim, two comparator halves and the latch."""
+    trims = [f"TRIM{bit}" for bit in range(TRIM_BITS)]
+    instances = [
+        Instance("XREF", "osc_ref", ["VDD", "VSS", "EN", "VP", "READY"]),
+        Instance("XTRIM", "osc_trim", ["VDD", "VSS", "VP", *trims, "VB1", "VB2"]),
+        Instance("XH1", "osc_cmc", ["VDD", "VSS", "VB1", "VB2", "RST1", "RAMP1", "Q1", "C1"]),
+        Instance("XH2", "osc_cmc", ["VDD", "VSS", "VB1", "VB2", "RST2", "RAMP2", "Q2", "C2"]),
+        Instance("XLATCH", "osc_latch", ["VDD", "VSS", "C1", "C2", "EN", "READY", "RST1", "RST2", "CLK"]),
+    ]
+    return Cell("osc32m", ["VDD", "VSS", "EN", *trims, "CLK"], [], instances=instances)
+
+
+CELLS = {"osc_cmc": osc_cmc, "osc_latch": osc_latch, "osc_ref": osc_ref, "osc_trim": osc_trim}
+

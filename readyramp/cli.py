@@ -62,6 +62,45 @@ def _compare(args):
     raise SystemExit(1 if failed else 0)
 
 
+def _trim_lengths(text):
+    try:
+        return [float(value) for value in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"lengths must be numbers in um with commas between them, got '{text}'")
+
+
+def _trim_unit(args):
+    from . import mismatch, spec, tables
+    try:
+        limits = spec.load(args.spec)
+        corners = [limits.corner(name) for name in args.corner.split(",")]
+        base, lsb = mismatch.trim_currents(design.load(args.design))
+        parameters = mismatch.load("nmos", limits.kit)
+        target = mismatch.TARGET_LSB if args.target is None else args.target
+        lengths = args.lengths or mismatch.LENGTHS
+        print(f"trim-unit: I_base = {base * 1e9:.1f} nA, I_lsb = {lsb * 1e9:.2f} nA, target {target:g} LSB, "
+              f"{len(corners)} corners planned", flush=True)
+
+        # size the unit at every corner, keeping the best size where none meets
+        results, misses = {}, []
+        for done, corner in enumerate(corners, 1):
+            table = tables.load(corner, args.tables)
+            try:
+                results[corner["name"]] = (mismatch.size_unit(table, parameters, lsb, target, lengths), True)
+            except mismatch.UnitSizeError as error:
+                results[corner["name"]] = (error.best, False)
+                misses.append(str(error))
+            print(f"trim-unit: {done}/{len(corners)} corners done, {corner['name']}", flush=True)
+    except (spec.SpecError, tables.TableError, mismatch.MismatchError) as error:
+        print(f"ready-ramp: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
+
+    print(mismatch.markdown(results, base / lsb, target))
+    for miss in misses:
+        print(miss)
+    raise SystemExit(1 if misses else 0)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ready-ramp", description="Sizing tool for current-mode relaxation oscillators")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -100,6 +139,17 @@ def main(argv=None):
     compare.add_argument("--corner", default="tt,slow_hot,fast_cold", help="corners, with commas between them")
     compare.add_argument("--out", default="runs/raw/model")
     compare.set_defaults(run=_compare)
+
+    trim_unit = commands.add_parser("trim-unit", help="size the trim unit for the MSB step's mismatch at every corner")
+    trim_unit.add_argument("--design", default="design/osc32m.json")
+    trim_unit.add_argument("--spec", default="signoff/osc32m.limits.toml")
+    trim_unit.add_argument("--tables", default="build/tables")
+    trim_unit.add_argument("--corner", default="tt,slow_hot,fast_cold,sf_cap_wcs,fs_cap_bcs",
+                           help="corners, with commas between them")
+    trim_unit.add_argument("--target", type=float, help="largest MSB step spread in LSB (default 0.1)")
+    trim_unit.add_argument("--lengths", type=_trim_lengths,
+                           help="allowed unit lengths in um, with commas (default 1 to 8 in 0.5 steps)")
+    trim_unit.set_defaults(run=_trim_unit)
 
     args = parser.parse_args(argv)
     try:

@@ -44,7 +44,8 @@ def test_both_cells_build(drawn):
 
 
 def test_every_port_labelled_on_metal(drawn, point):
-    for name, build in cells.CELLS.items():
+    for name in layouts.DRAWN:
+        build = cells.CELLS[name]
         layout = drawn[name]
         found = {}
         for text_layer, metal_layer in METAL_TEXT.items():
@@ -63,7 +64,8 @@ def test_every_port_labelled_on_metal(drawn, point):
 
 def test_gate_count_matches_netlist(drawn, point):
     # one poly-over-active region for each MOS finger of the schematic
-    for name, build in cells.CELLS.items():
+    for name in layouts.DRAWN:
+        build = cells.CELLS[name]
         layout = drawn[name]
         gates = (_region(layout, (5, 0)) & _region(layout, (1, 0))).merged()
         fingers = sum(len(stack.gates) for stack in build(point).stacks)

@@ -8,8 +8,12 @@ from readyramp import design, netlist
 PORTS = {
     "osc_cmc": "VDD VSS VB1 VB2 RST RAMP Q OUT",
     "osc_latch": "VDD VSS C1 C2 EN READY RST1 RST2 CLK",
+    "osc_ref": "VDD VSS EN VP READY",
+    "osc_trim": "VDD VSS VP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VB1 VB2",
+    "osc32m": "VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK",
 }
-KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}
+OWN_CELLS = {"osc_cmc", "osc_latch", "osc_ref", "osc_trim"}
 
 
 @pytest.fixture
@@ -30,13 +34,13 @@ def test_first_line_says_generated(written):
 
 def test_only_kit_devices(written):
     # every element is a kit subcircuit, so no ideal source, resistor or capacitor sits in a cell
-    for text in written.values():
+    for name, text in written.items():
         body = [line for line in text.splitlines()[1:] if not line.startswith((".subckt", ".ends", "*"))]
         assert body
         for line in body:
             words = line.split()
             assert words[0].startswith("X"), line
-            model = [word for word in words if word in KIT_DEVICES]
+            model = [word for word in words if word in KIT_DEVICES or (name == "osc32m" and word in OWN_CELLS)]
             assert model, line
 
 
@@ -59,6 +63,32 @@ def test_sizes_follow_design_point(written, root):
 def test_latch_device_count(written):
     devices = [line for line in written["osc_latch"].splitlines() if line.startswith("X")]
     assert len(devices) == 26
+
+
+def test_trim_legs_are_binary_units(written, root):
+    # leg k holds 2**k unit devices of the unit's size, each a single finger
+    point = design.load(root / "design/osc32m.json")
+    unit = point["trim"]["unit"]
+    devices = [line.split() for line in written["osc_trim"].splitlines() if line.startswith("XNU")]
+    for bit in range(5):
+        leg = [words for words in devices if words[0].startswith(f"XNU{bit}_")]
+        assert len(leg) == 2 ** bit
+        assert all(words[1] == f"U{bit}" and words[2] == "NG" for words in leg)
+        assert all(f"w={unit['w']:g}u" in words and "ng=1" in words for words in leg)
+
+
+def test_wide_legs_are_fingers_of_the_unit(written, root):
+    point = design.load(root / "design/osc32m.json")
+    trim = point["trim"]
+    for name, count in (("XNMI", trim["input_units"]), ("XNMB", trim["base_units"]), ("XNMC", trim["base_units"])):
+        line = next(line for line in written["osc_trim"].splitlines() if line.startswith(name + " "))
+        assert f"ng={count} " in line
+        assert f"w={trim['unit']['w'] * count:.4g}u" in line
+
+
+def test_top_joins_every_cell(written):
+    instances = [line.split()[-1] for line in written["osc32m"].splitlines() if line.startswith("X")]
+    assert sorted(instances) == ["osc_cmc", "osc_cmc", "osc_latch", "osc_ref", "osc_trim"]
 
 
 def test_committed_netlists_are_current(written, root):

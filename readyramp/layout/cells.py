@@ -5,6 +5,9 @@ import klayout.db as db
 
 from .. import design, kit as kits
 from ..cells import CELLS
+
+# cells drawn so far; osc_ref and osc_trim have schematics only
+DRAWN = ("osc_cmc", "osc_latch")
 from . import pcells, rows
 
 STACK_HALF = 350
@@ -79,7 +82,8 @@ def write(point_path="design/osc32m.json", out="build/gds"):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, build in CELLS.items():
+    for name in DRAWN:
+        build = CELLS[name]
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout, build(point))
