@@ -24,10 +24,10 @@ class Stack:
             yield name, self.strips[index + 1], gate, self.strips[index], 1
 
 
-def leg(name, unit, count, drain, gate, source="VSS"):
-    """One wide device of COUNT fingers, each exactly as wide as the unit device."""
+def leg(name, width, length, count, drain, gate, source="VSS"):
+    """One wide device of COUNT fingers, each WIDTH wide."""
     strips = [source if index % 2 == 0 else drain for index in range(count + 1)]
-    return Stack(name, "nmos", unit["w"], unit["l"], strips, [gate] * count, merged=True)
+    return Stack(name, "nmos", width, length, strips, [gate] * count, merged=True)
 
 
 @dataclass
@@ -161,17 +161,19 @@ TRIM_BITS = 5
 def osc_trim(point):
     """Regulated-cascode NMOS mirror with the binary trim legs and the untrimmed copy for Ibias2.
 
-    Every leg is made of unit devices that share the input diode's gate and length. Leg k holds
-    2**k units behind a switch driven by TRIMk; the base leg and the copy are wide devices at the
-    same current density. NM2 holds each output node at its own Vgs, and NM3 passes the current
-    to the PMOS diode that sets the gates of the comparator sources.
+    Leg k holds 2**k long unit devices behind a switch driven by TRIMk, all on the input diode's
+    gate. The input diode, the base leg and the untrimmed copy are drawn as fingers of the unit's
+    own width, so that every finger has the unit's narrow-width behaviour, but at a shorter length
+    to save area, and their finger counts set s0 from the tables. NM2 holds each output node at its
+    own Vgs, and NM3 passes the current to the PMOS diode that sets the gates of the comparator
+    sources.
     """
     size = point["trim"]
-    unit = size["unit"]
+    unit, length = size["unit"], size["leg_length"]
     stacks = [
-        leg("NMI", unit, size["input_units"], "NG", "NG"),
-        leg("NMB", unit, size["base_units"], "S1", "NG"),
-        leg("NMC", unit, size["base_units"], "S2", "NG"),
+        leg("NMI", unit["w"], length, size["input_fingers"], "NG", "NG"),
+        leg("NMB", unit["w"], length, size["base_fingers"], "S1", "NG"),
+        leg("NMC", unit["w"], length, size["copy_fingers"], "S2", "NG"),
     ]
     for bit in range(TRIM_BITS):
         for index in range(2 ** bit):

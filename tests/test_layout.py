@@ -35,8 +35,8 @@ def _region(layout, layer):
     return db.Region(layout.top_cell().begin_shapes_rec(index))
 
 
-def test_both_cells_build(drawn):
-    assert sorted(drawn) == ["osc_cmc", "osc_latch"]
+def test_drawn_cells_build(drawn):
+    assert sorted(drawn) == sorted(layouts.DRAWN)
     for name, layout in drawn.items():
         assert layout.top_cell().name == name
         assert len(list(layout.each_cell())) == 1
@@ -78,6 +78,33 @@ def test_cmc_has_one_ramp_capacitor(drawn, point):
     cap = point["cmc"]["ramp_cap"]
     box = mim.bbox()
     assert (box.width(), box.height()) == (round(cap["w"] * 1000), round(cap["l"] * 1000))
+
+
+def test_ref_has_one_rppd_chain(drawn, point):
+    layout = drawn["osc_ref"]
+    bodies = _region(layout, (128, 0)).merged()
+    resistor = point["ref"]["resistor"]
+    assert bodies.count() == resistor["segments"] == 16
+    for body in bodies.each():
+        box = body.bbox()
+        assert (box.width(), box.height()) == (round(resistor["w"] * 1000), round(resistor["l"] * 1000))
+
+
+def test_ref_resistors_sit_alone_in_a_ring(drawn):
+    layout = drawn["osc_ref"]
+    chain = _region(layout, (128, 0)).bbox()
+    activ = _region(layout, (1, 0)).merged()
+    gates = _region(layout, (5, 0)) & activ
+
+    # keep diffusion and MOS gates away from the chain
+    near = db.Region(chain.enlarged(500))
+    assert (activ & near).is_empty()
+    assert (gates & db.Region(chain.enlarged(2000))).is_empty()
+
+    # find one diffusion ring with the chain in its hole
+    rings = [polygon for polygon in activ.each() if polygon.holes() == 1 and polygon.bbox().contains(chain.p1)
+             and polygon.bbox().contains(chain.p2)]
+    assert len(rings) == 1
 
 
 def test_nokit_fails(tmp_path, cases):

@@ -80,10 +80,12 @@ def test_trim_legs_are_binary_units(written, root):
 def test_wide_legs_are_fingers_of_the_unit(written, root):
     point = design.load(root / "design/osc32m.json")
     trim = point["trim"]
-    for name, count in (("XNMI", trim["input_units"]), ("XNMB", trim["base_units"]), ("XNMC", trim["base_units"])):
+    for name, count in (("XNMI", trim["input_fingers"]), ("XNMB", trim["base_fingers"]),
+                        ("XNMC", trim["copy_fingers"])):
         line = next(line for line in written["osc_trim"].splitlines() if line.startswith(name + " "))
         assert f"ng={count} " in line
         assert f"w={trim['unit']['w'] * count:.4g}u" in line
+        assert f"l={trim['leg_length']:g}u" in line
 
 
 def test_top_joins_every_cell(written):

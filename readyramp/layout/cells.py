@@ -6,12 +6,19 @@ import klayout.db as db
 from .. import design, kit as kits
 from ..cells import CELLS
 
-# cells drawn so far; osc_ref and osc_trim have schematics only
-DRAWN = ("osc_cmc", "osc_latch")
+# cells drawn so far; osc_trim has a schematic only
+DRAWN = ("osc_cmc", "osc_latch", "osc_ref")
 from . import pcells, rows
 
 STACK_HALF = 350
 TOP_HALF = 820
+
+# resistor chain, nm
+SEGMENT_PITCH = 860
+CONT_PITCH = 340
+RING_CLEAR = 600
+RING_BAR = 300
+HOP_RISE = 650
 
 
 def _ramp_cap(row, capacitor, bottom):
@@ -55,10 +62,98 @@ def _ramp_cap(row, capacitor, bottom):
     row.terminals.append(rows.Terminal(capacitor.top, x_top, stack_y + 310, "lower"))
 
 
+def _ring_bar(row, left, bottom, right, top):
+    size = {"w": pcells.um((right - left) / 1000), "l": pcells.um((top - bottom) / 1000)}
+    bar = pcells.variant(row.layout, "ptap1", size)
+    activ = pcells.boxes(row.layout, bar, "Activ")[0]
+    row.cell.insert(db.CellInstArray(bar.cell_index(), db.Trans(left - activ.left, bottom - activ.bottom)))
+
+
+def _resistor_chain(row, resistors, bottom):
+    """Series rppd chain below the lower channel, in its own ptap1 ring.
+
+    The segments stand side by side and are joined at alternating ends, so with an even count
+    both chain ends lie at the top. The VSS end is strapped to the ring, whose top bar is taken
+    up to the channel, and the other end hops over the ring on Metal2.
+    """
+    layout = row.layout
+    count = len(resistors)
+    for before, after in zip(resistors, resistors[1:]):
+        if before.second != after.first or (before.w, before.l) != (after.w, after.l):
+            raise rows.RouteError(f"{before.name} and {after.name} do not form one chain of equal segments")
+    if count % 2 or resistors[-1].second != "VSS":
+        raise rows.RouteError("the resistor chain needs an even number of segments and its last end on VSS")
+    segment = pcells.variant(layout, "rppd", {"w": pcells.um(resistors[0].w), "l": pcells.um(resistors[0].l),
+                                              "b": "0"})
+    extent = segment.bbox()
+    low_pad, high_pad = pcells.boxes(layout, segment, "Metal1")
+    pad_x = rows._grid((low_pad.left + low_pad.right) // 2)
+
+    # pick a free column for the signal end and one over the ring for VSS
+    columns = sorted(column for column in row.gaps() if column not in row.reserved)
+    middle = (row.placed[0].left + row.placed[-1].right) // 2
+    width = (count - 1) * SEGMENT_PITCH + extent.width()
+    x_signal = min(columns, key=lambda column: abs(column - (middle - width // 2)))
+    origin_x = x_signal - pad_x
+    ring_left = origin_x + extent.left - RING_CLEAR - RING_BAR
+    ring_right = origin_x + (count - 1) * SEGMENT_PITCH + extent.right + RING_CLEAR + RING_BAR
+    wanted = [column for column in columns if x_signal + 1000 <= column <= ring_right - 1000]
+    if not wanted:
+        raise rows.RouteError("no free column over the resistor ring for VSS")
+    x_ground = wanted[0]
+    row.reserved += [x_signal, x_ground]
+
+    # set the heights of the hop, the ring and the chain
+    hop_y = bottom - 150
+    ring_top = hop_y - HOP_RISE
+    origin_y = ring_top - RING_BAR - RING_CLEAR - extent.top
+    ring_bottom = origin_y + extent.bottom - RING_CLEAR - RING_BAR
+
+    # The ptap1 PCell centres its contacts, so a side bar of any length can put its end contact
+    # closer than Cnt.b to the bottom bar's. Lengths of 340k + 140 nm keep the usual 160 nm end.
+    side = ring_top - ring_bottom - 2 * RING_BAR
+    ring_bottom -= (140 - side) % CONT_PITCH
+
+    # place the segments
+    for index in range(count):
+        x = origin_x + index * SEGMENT_PITCH
+        row.cell.insert(db.CellInstArray(segment.cell_index(), db.Trans(x, origin_y)))
+
+    # join neighbours at the bottom after even segments and at the top after odd ones
+    for index in range(count - 1):
+        pad = low_pad if index % 2 == 0 else high_pad
+        left = origin_x + index * SEGMENT_PITCH + pad.left
+        right = origin_x + (index + 1) * SEGMENT_PITCH + pad.right
+        row.shape("Metal1", left, origin_y + pad.bottom, right, origin_y + pad.top)
+
+    # draw the ring from four ptap1 bars and join their metal at the corners
+    inner_top = ring_top - RING_BAR
+    _ring_bar(row, ring_left, ring_top - RING_BAR, ring_right, ring_top)
+    _ring_bar(row, ring_left, ring_bottom, ring_right, ring_bottom + RING_BAR)
+    _ring_bar(row, ring_left, ring_bottom + RING_BAR, ring_left + RING_BAR, inner_top)
+    _ring_bar(row, ring_right - RING_BAR, ring_bottom + RING_BAR, ring_right, inner_top)
+    for x in (ring_left, ring_right - RING_BAR):
+        row.shape("Metal1", x + 70, ring_bottom + 20, x + 230, ring_top - 20)
+
+    # strap the VSS end to the ring and take the top bar up
+    ground_pad = origin_x + (count - 1) * SEGMENT_PITCH + pad_x
+    row.shape("Metal1", ground_pad - rows.M1_HALF, origin_y + high_pad.bottom, ground_pad + rows.M1_HALF,
+              ring_top - RING_BAR // 2)
+    row.terminals.append(rows.Terminal("VSS", x_ground, ring_top - RING_BAR // 2, "lower"))
+
+    # hop the signal end over the ring on Metal2
+    pad_y = origin_y + (high_pad.bottom + high_pad.top) // 2
+    row.via1(x_signal, pad_y)
+    row.via1(x_signal, hop_y)
+    row.shape("Metal2", x_signal - rows.M2_HALF, pad_y - rows.VIA_PAD_Y, x_signal + rows.M2_HALF,
+              hop_y + rows.VIA_PAD_Y)
+    row.terminals.append(rows.Terminal(resistors[0].first, x_signal, hop_y, "lower"))
+
+
 def draw(layout, description):
     cell = layout.create_cell(description.name)
     row = rows.place(layout, cell, description)
-    if description.capacitors:
+    if description.capacitors or description.resistors:
         # the channel depth is known only after routing, so route once to find it
         trial = layout.create_cell(description.name + "_trial")
         probe = rows.place(layout, trial, description)
@@ -66,6 +161,8 @@ def draw(layout, description):
         layout.prune_cell(trial.cell_index(), -1)
         for capacitor in description.capacitors:
             _ramp_cap(row, capacitor, bottom - 4 * rows.TRACK_PITCH)
+        if description.resistors:
+            _resistor_chain(row, description.resistors, bottom - 4 * rows.TRACK_PITCH)
     rows.route(row)
     cell.flatten(True)
 

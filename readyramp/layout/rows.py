@@ -21,6 +21,7 @@ POLY_PAD = 150
 CONT_HALF = 80
 POLY_CONT = 70
 M1_END = 50
+TIE_REACH = 19000
 
 
 class RouteError(Exception):
@@ -79,10 +80,14 @@ def _grid(value, step=10):
     return int(round(value / step)) * step
 
 
+def _device(layout, stack):
+    params = {"w": um(stack.w * len(stack.gates)), "l": um(stack.l), "ng": str(len(stack.gates))}
+    return variant(layout, stack.kind, params)
+
+
 def _place_stack(row, stack, x):
     layout = row.layout
-    params = {"w": um(stack.w * len(stack.gates)), "l": um(stack.l), "ng": str(len(stack.gates))}
-    device = variant(layout, stack.kind, params)
+    device = _device(layout, stack)
     activ = boxes(layout, device, "Activ")
     strips = [box for box in boxes(layout, device, "Metal1")]
     gates = boxes(layout, device, "GatPoly")
@@ -134,6 +139,14 @@ def place(layout, cell, description):
         x = _place_stack(row, stack, x) + GAP
     x += GROUP_GAP - GAP
     first_p = len(row.placed)
+
+    # give a long PMOS group a second ntap1 at its left end, because LU.a allows at most 20 um to a well tie
+    span = 0
+    for stack in pmos:
+        activ = boxes(layout, _device(layout, stack), "Activ")
+        span += max(box.right for box in activ) - min(box.left for box in activ) + GAP
+    if span > TIE_REACH:
+        x = _place_tap(row, "ntap1", "VDD", x, 1.0) + GAP
     for stack in pmos:
         x = _place_stack(row, stack, x) + GAP
 

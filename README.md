@@ -19,9 +19,9 @@ is Ibias1/(2·C·Vgs0).
 |---|---|---|
 | `osc_cmc` | One comparator half: Ibias1 and Ibias2 PMOS sources, ramp cap_cmim, reset switch, NM0, output inverter | drawn, DRC, LVS and extraction pass |
 | `osc_latch` | NOR SR latch with enable gating and the CLK buffer | drawn, DRC, LVS and extraction pass |
-| `osc_ref` | Threshold-referenced bias current source with start-up | not built yet |
-| `osc_trim` | Regulated-cascode mirror with the 5-bit trim array | not built yet |
-| `osc32m` | Top cell | not drawn yet |
+| `osc_ref` | Threshold-referenced bias current source with start-up, enable and READY | drawn, DRC, LVS and extraction pass |
+| `osc_trim` | Regulated-cascode mirror with the 5-bit trim array | schematic only |
+| `osc32m` | Top cell | schematic only |
 
 ### Ports of the cells
 
@@ -35,6 +35,10 @@ is Ibias1/(2·C·Vgs0).
 | osc_latch | EN, READY | Both must be high to run; READY comes from the bias reference |
 | osc_latch | RST1, RST2 | Reset lines of the two halves, both high while stopped |
 | osc_latch | CLK | Clock output, low while stopped |
+| osc_ref | VP | Gate voltage of the reference's PMOS mirror, from which the trim takes its currents |
+| osc_ref | READY | High once the reference current is up, low while EN is low |
+| osc_trim | TRIM0 to TRIM4 | Trim code, TRIM4 the MSB; a higher code gives a higher frequency |
+| osc_trim | VB1, VB2 | Gate voltages of the Ibias1 and Ibias2 sources, from PMOS diodes |
 
 Every cell also has VDD and VSS. While EN or READY is low, osc_latch holds one latch node
 low, so half 1 always starts first when the oscillator is enabled.
@@ -46,8 +50,10 @@ klayout.db: a ptap1, the NMOS devices, the PMOS devices in one NWell and an ntap
 and drains are routed down on Metal1 to a channel of Metal2 tracks below the row, gates up
 to a channel above it, and a net that needs both channels crosses the row in a gap between
 devices. Series and parallel gates share one multi-finger device. The ramp capacitor of
-osc_cmc is placed below its channel, with the ramp node on the top plate. Every port is
-labelled on Metal2. The ntap1 PCell draws an nBuLay that the kit's deck finds too narrow
+osc_cmc is placed below its channel, with the ramp node on the top plate. The 16 rppd segments
+of osc_ref's R_ref sit side by side in their own ptap1 guard ring below its channel, and a PMOS
+group longer than 19 um gets a second ntap1 so that no PMOS is more than 20 um from a well tie
+(LU.a). Every port is labelled on Metal2. The ntap1 PCell draws an nBuLay that the kit's deck finds too narrow
 once the well is merged (NBL.a), so that layer is removed from the drawn cell.
 
 ## Running it
@@ -106,6 +112,8 @@ report in runs/ gives its command, and `make benches` repeats the tt runs.
 |---|---|---|
 | osc_cmc area | 426 um² | `signoff run signoff/osc32m.toml` |
 | osc_latch area | 376 um² | `signoff run signoff/osc32m.toml` |
+| osc_ref area | 1729 um² | `signoff run signoff/osc32m.toml` |
+| Reference current into a trim-like load, over the five corners | 2.33 uA to 2.75 uA, extracted | runs/ref_schematic.md |
 | Trip voltage at code 16, tt, 1.20 V | 0.412 V | runs/trip.md |
 | Largest supply deviation of the trip, 1.08 V to 1.32 V | 0.41 % at tt, 0.45 % over the corners | runs/trip.md |
 | Core frequency at mid-code currents, tt | 29.3 MHz | runs/core.md |

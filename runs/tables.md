@@ -7,13 +7,13 @@ The sizing model reads sg13_lv_nmos and sg13_lv_pmos from tables rather than fro
 | Axis | Values |
 |---|---|
 | W | 0.5, 1, 2, 4 um |
-| L | 0.13, 0.15, 0.18, 0.22, 0.26, 0.3, 0.4, 0.5, 0.7, 1, 1.4, 2, 3, 4, 6, 8 um |
+| L | 0.13, 0.15, 0.18, 0.22, 0.26, 0.3, 0.4, 0.5, 0.7, 1, 1.4, 2, 3, 4, 6, 8, 12, 16, 24, 32 um |
 | \|VGS\| | 0 to 1.35 V in 25 mV (55 points) |
 | \|VDS\| | 25 mV to 1.325 V in 50 mV (27 points) |
 | \|VSB\| | 0, 0.2, 0.4, 0.6 V |
 | Temperature | −40, 0, 27, 85 and 125 °C, and the corner's own temperature |
 
-The lengths are denser below 0.3 um, where the threshold voltage of both devices changes fastest with L. The temperatures include 0 and 85 °C because characterisation adds them to the drift study.
+The lengths are denser below 0.3 um, where the threshold voltage of both devices changes fastest with L. They reach 32 um because the trim unit needs that length (*Trim unit mismatch*). The temperatures include 0 and 85 °C because characterisation adds them to the drift study.
 
 ## Quantities
 
@@ -60,13 +60,13 @@ The five corners of the specification were built on 2026-12-24 on an 8-core AMD 
 
 | Figure | Value |
 |---|---|
-| Wall time | 126 s |
-| ngspice CPU time, all corners | 497 core-s (97 to 104 per corner) |
-| CPU time with Python reading and writing | 585 core-s |
+| Wall time | 152 s |
+| ngspice CPU time, all corners | 594 core-s (113 to 127 per corner) |
+| CPU time with Python reading and writing | 685 core-s |
 | A second run with nothing changed | under 1 s, every corner reused |
-| Table files | 740 MB for five corners |
+| Table files | about 900 MB for five corners |
 
-Each corner holds 128 devices at 1485 bias points for each of 20 temperature and body-bias steps. Before the width axis was added, the same build took 30 s and 109 core-s at W = 1 um alone. On a 2-core machine you can expect about 5 minutes.
+Each corner holds 160 devices at 1485 bias points for each of 20 temperature and body-bias steps. Before the width axis and the lengths above 8 um were added, the same build took 30 s and 109 core-s at W = 1 um alone. The model's figures in *Model against the extracted core* came out the same on the extended tables. On a 2-core machine you can expect about 5 minutes.
 
 ## Cost against one run per point
 
