@@ -47,17 +47,32 @@ First review
      - partly shown
    * - R4
      - The trim range did not reach slow_hot while Ibias2 followed the code.
-     - The trim array and the coverage check are not built yet (``osc32m:spec:trim_step``).
+     - Ibias2 comes from an untrimmed copy of the base current in osc_trim
+       (``cells/osc_trim.spice``, the copy leg NMC feeding VB2). On the schematic the trim
+       reaches f(31) = 34.11 MHz at sf_cap_wcs and f(0) = 30.34 MHz and 28.74 MHz at
+       fast_cold and fs_cap_bcs, but only 30.87 MHz at slow_hot, 2.6 % short
+       (``runs/coverage.md``, ``miss:coverage_slow_hot``). The tool's coverage check is not
+       built yet.
      - open
    * - R5
      - Threshold and temperature terms cancel only when MR is a scaled copy of NM0, and
        the density offset that nulls the slope makes the frequency follow the MOS corner.
-     - The reference and the drift bench are not built yet (``osc32m:spec:drift``).
+     - MR is a scaled copy of NM0 with the same 1 um length at the same current density in
+       the design point (``cells/osc_ref.spice``), and the reference bench shows MR's gate at
+       0.413 V against NM0's trip of 0.412 V at tt (``runs/ref_schematic.md``,
+       ``runs/trip.md``). The drift bench on the schematic gives 7.4 % to 13.7 % against 3 %,
+       worst at 125 °C and 1.08 V (``runs/drift.md``), with the comparator delay at 17.6 % of
+       the half period (``miss:delay_share``). The tool's choice of density is not built yet.
      - open
    * - R6
      - Mismatch at the MSB step breaks the calibration.
-     - The trim array is not built yet (``osc32m:spec:cal_mc``).
-     - open
+     - ``ready-ramp trim-unit`` sizes the unit from the kit's mismatch parameters and the
+       tables' gm/ID (``runs/trim_unit.md``, ``tests/test_mismatch.py`` against a hand
+       calculation). At 50 nA no unit up to 8 um long met 0.1 LSB (0.141 LSB at fast_cold), so
+       the tables were extended to 32 um, where 0.5 um by 32 um units meet it at every corner
+       (0.095 LSB at fast_cold). The trim array is not drawn yet and the mismatch run over 30
+       seeds is not made yet (``osc32m:spec:cal_mc``).
+     - partly shown
    * - R7
      - The last step of the calibration and its counting budget had no margin.
      - The state machine is not built yet (``unbuilt:cal:rtl``).
@@ -78,8 +93,12 @@ First review
      - Start-up from EN could hold both latch inputs.
      - osc_latch holds both reset lines high and CLK low while EN or READY is low, and
        holds B low so that half 1 starts first (``cells/osc_latch.spice``). The core bench
-       starts the extracted halves and latch from EN (``runs/core.md``). The osc bench,
-       which stops and restarts with EN at every corner, is not built yet.
+       starts the extracted halves and latch from EN (``runs/core.md``). osc_ref raises READY
+       only after its current is up: a first draft let READY rise to 0.46 V for a few
+       nanoseconds at EN's rise, because the start-up device coupled its sense node down, and
+       the start-up switch was moved to fix it (``runs/ref_schematic.md``, at most 2.3 mV on
+       the schematic and 1.9 mV extracted). The osc bench stops and restarts with EN on the
+       schematic (``runs/osc_schematic.md``).
      - partly shown
    * - R11
      - Faults and views could be caught or compared on stale builds.

@@ -103,6 +103,26 @@ against the extracted cells at tt, slow_hot and fast_cold, and fails beyond 5 %.
 `readyramp/corners.py` reduces per-corner figures to the worst one for each row of the
 specification, the least margin for a bounded row and the largest value for a measured one.
 
+## Benches
+
+The benches in benches/ are plain ngspice decks that `signoff` runs on the extracted cells, or
+on the schematics with `--schematic` while a cell has no layout. The whole osc32m has no layout
+yet, so its benches run on the schematic.
+
+| Bench | What it measures | Runs in |
+|---|---|---|
+| trip | Trip voltage of one half on a slow ramp (design review R1) | `make trip` |
+| core | Two halves and the latch with bench currents: frequency, duty, current, simulation cost | `make core` |
+| half, latch | One half's comparator delay and the latch's delays and charge, for the model | `make compare` |
+| ref | Start-up, current, enable and READY of osc_ref | `signoff sim signoff/osc32m.toml ref` |
+| osc | osc32m at mid-code: frequency, duty, current, start-up, stop and restart | every sign-off run |
+| drift | osc32m at mid-code over −40, 27 and 125 °C and 1.08 to 1.32 V | every sign-off run |
+| trim | osc32m over all 32 codes, each held 1 us | `signoff sim signoff/characterise.toml trim` |
+
+The trim bench takes about 16 core-minutes a corner, so it is declared in
+signoff/characterise.toml, which includes the sign-off configuration, rather than in every
+sign-off run. Its rows stay on the pending list until it fits.
+
 ## Figures so far
 
 The two cells are measured on their extracted netlists with bench bias currents. Each
@@ -124,7 +144,12 @@ report in runs/ gives its command, and `make benches` repeats the tt runs.
 | t_cmp at tt | 2.46 ns, 14 % of the half period | runs/half.md |
 | Latch release delay at tt | 0.50 ns and 0.58 ns for the two toggles | runs/latch.md |
 | Model error, worst of tt, slow_hot and fast_cold | Vgs0 0.01 %, t_cmp 3.6 %, half period 0.6 %, current 3.1 % | runs/model.md |
-| Table build, five corners | 126 s on 8 cores | runs/tables.md |
+| Table build, five corners | 152 s on 8 cores | runs/tables.md |
+| osc32m on the schematic at tt, code 16 | 31.6 MHz, 49.7 % duty, 37.7 uA, start-up 1.14 us | runs/osc_schematic.md |
+| Trim range on the schematic at tt | 26.86 MHz to 35.97 MHz, largest step 1.17 %, monotonic | runs/coverage.md |
+| f(31) at slow_hot on the schematic | 31.09 MHz, 1.86 % short of 31.68 MHz | runs/coverage.md |
+| Drift on the schematic | 7.4 % to 13.7 % over the corners, against 3 % | runs/drift.md |
+| Trim unit, 0.5 um by 32 um | MSB step spread 0.095 LSB at fast_cold, the worst corner | runs/trim_unit.md |
 
 The core runs below the 30 MHz to 34 MHz window at the first sizes, because extraction adds
 about 9 fF to each ramp node. Sizing sets the final currents and capacitors.
