@@ -47,18 +47,10 @@ def point_deck(corner, l, vgs, vds, vsb, temp, saved):
 
 
 def expected(values, kind):
-    def value(quantity):
-        return values[f"{kind}_{quantity}"]
-    ids = abs(value("ids"))
-    return {
-        "id_w": ids,
-        "gm_id": value("gm") / ids,
-        "vth": abs(value("vth")),
-        "vdsat": abs(value("vdss")),
-        "gds_w": value("gds"),
-        "cgg_w": value("cgg") + value("cgsol") + value("cgdol"),
-        "cdd_w": value("cdd") + value("cgdol") + value("cjd"),
-    }
+    value = lambda quantity: values[f"{kind}_{quantity}"]
+    found = tables.op_quantities(value)
+    found["gm_id"] = value("gm") / abs(value("ids"))
+    return found
 
 
 def slice_ratio(corner, out):

@@ -173,16 +173,20 @@ def _read_sweeps(folder, corner, grid):
     return values, raw
 
 
-def _quantities(raw, kind, corner, widths):
-    width = widths[None, None, :, None, None, None]
-    data = {
-        "id_w": numpy.abs(raw[kind, "ids"]) / width,
-        "vth": numpy.abs(raw[kind, "vth"]),
-        "vdsat": numpy.abs(raw[kind, "vdss"]),
-        "gds_w": raw[kind, "gds"] / width,
-        "cgg_w": (raw[kind, "cgg"] + raw[kind, "cgsol"] + raw[kind, "cgdol"]) / width,
-        "cdd_w": (raw[kind, "cdd"] + raw[kind, "cgdol"] + raw[kind, "cjd"]) / width,
+def op_quantities(value, width=WIDTH):
+    """Stored table quantities from the PSP operating-point values that VALUE(name) returns."""
+    return {
+        "id_w": numpy.abs(value("ids")) / width,
+        "vth": numpy.abs(value("vth")),
+        "vdsat": numpy.abs(value("vdss")),
+        "gds_w": value("gds") / width,
+        "cgg_w": (value("cgg") + value("cgsol") + value("cgdol")) / width,
+        "cdd_w": (value("cdd") + value("cgdol") + value("cjd")) / width,
     }
+
+
+def _quantities(raw, kind, corner, widths):
+    data = op_quantities(lambda name: raw[kind, name], widths[None, None, :, None, None, None])
     for quantity in LOGARITHMIC:
         if not (data[quantity] > 0).all():
             raise TableError(f"{kind} {quantity} at corner {corner['name']} is not positive somewhere on the grid")

@@ -64,18 +64,9 @@ def direct_op(folder):
     values = spice.run(deck, folder, figures=names).values
     expected = {}
     for kind in tables.KINDS:
-        def value(quantity):
-            return values[f"{kind}_{quantity}"]
-        ids = abs(value("ids"))
-        expected[kind] = {
-            "id_w": ids,
-            "gm_id": value("gm") / ids,
-            "vth": abs(value("vth")),
-            "vdsat": abs(value("vdss")),
-            "gds_w": value("gds"),
-            "cgg_w": value("cgg") + value("cgsol") + value("cgdol"),
-            "cdd_w": value("cdd") + value("cgdol") + value("cjd"),
-        }
+        value = lambda quantity, kind=kind: values[f"{kind}_{quantity}"]
+        expected[kind] = tables.op_quantities(value)
+        expected[kind]["gm_id"] = value("gm") / abs(value("ids"))
     return expected
 
 
