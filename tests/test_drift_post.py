@@ -11,7 +11,7 @@ spec.loader.exec_module(drift_post)
 
 
 def read(cases, name):
-    return drift_post.points((cases / f"drift_post_{name}.log").read_text())
+    return drift_post.points((cases / f"drift_post_{name}.txt").read_text())
 
 
 def test_drift_against_hand_calculation(cases):
