@@ -50,7 +50,7 @@ First review
      - Ibias2 comes from an untrimmed copy of the base current in osc_trim
        (``cells/osc_trim.spice``, the copy leg NMC feeding VB2). On the schematic the trim
        reaches f(31) = 34.11 MHz at sf_cap_wcs and f(0) = 30.34 MHz and 28.74 MHz at
-       fast_cold and fs_cap_bcs, but only 30.87 MHz at slow_hot, 2.6 % short
+       fast_cold and fs_cap_bcs, but only 31.10 MHz at slow_hot, 1.82 % short
        (``runs/coverage.md``, ``miss:coverage_slow_hot``). The tool's coverage check is not
        built yet.
      - open

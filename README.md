@@ -117,9 +117,9 @@ yet, so its benches run on the schematic.
 | ref | Start-up, current, enable and READY of osc_ref | `signoff sim signoff/osc32m.toml ref` |
 | osc | osc32m at mid-code: frequency, duty, current, start-up, stop and restart | every sign-off run |
 | drift | osc32m at mid-code over −40, 27 and 125 °C and 1.08 to 1.32 V | every sign-off run |
-| trim | osc32m over all 32 codes, each held 1 us | `signoff sim signoff/characterise.toml trim` |
+| trim | osc32m over all 32 codes, each held 1 us or 2 us | `signoff sim signoff/characterise.toml trim` |
 
-The trim bench takes about 16 core-minutes a corner, so it is declared in
+The trim bench takes about 14 core-minutes a corner, so it is declared in
 signoff/characterise.toml, which includes the sign-off configuration, rather than in every
 sign-off run. Its rows stay on the pending list until it fits.
 
@@ -147,7 +147,7 @@ report in runs/ gives its command, and `make benches` repeats the tt runs.
 | Table build, five corners | 152 s on 8 cores | runs/tables.md |
 | osc32m on the schematic at tt, code 16 | 31.6 MHz, 49.7 % duty, 37.7 uA, start-up 1.14 us | runs/osc_schematic.md |
 | Trim range on the schematic at tt | 26.86 MHz to 35.97 MHz, largest step 1.17 %, monotonic | runs/coverage.md |
-| f(31) at slow_hot on the schematic | 31.09 MHz, 1.86 % short of 31.68 MHz | runs/coverage.md |
+| f(31) at slow_hot on the schematic | 31.10 MHz, 1.82 % short of 31.68 MHz | runs/coverage.md |
 | Drift on the schematic | 7.4 % to 13.7 % over the corners, against 3 % | runs/drift.md |
 | Trim unit, 0.5 um by 32 um | MSB step spread 0.095 LSB at fast_cold, the worst corner | runs/trim_unit.md |
 
