@@ -70,7 +70,7 @@ First review
        tables' gm/ID (``runs/trim_unit.md``, ``tests/test_mismatch.py`` against a hand
        calculation). At 50 nA no unit up to 8 um long met 0.1 LSB (0.141 LSB at fast_cold), so
        the tables were extended to 32 um, where 0.5 um by 32 um units meet it at every corner
-       (0.095 LSB at fast_cold). The trim array is not drawn yet and the mismatch run over 30
+       (0.095 LSB at fast_cold), with the wide legs at 8 um. The trim array is not drawn yet and the mismatch run over 30
        seeds is not made yet (``osc32m:spec:cal_mc``).
      - partly shown
    * - R7

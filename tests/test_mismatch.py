@@ -234,8 +234,9 @@ def test_trim_currents_from_design_point():
 
 def test_command_prints_every_corner(root, monkeypatch, capsys):
     monkeypatch.setattr(tables, "load", lambda corner, folder: StubTable(corner))
+    # the stub's lengths stop at 8 um, below the tool's own default range
     args = ["trim-unit", "--spec", str(root / "signoff" / "osc32m.limits.toml"),
-            "--design", str(root / "design" / "osc32m.json")]
+            "--design", str(root / "design" / "osc32m.json"), "--lengths", "1,2,4,8"]
     with pytest.raises(SystemExit) as done:
         cli.main(args + ["--target", "0.2"])
     assert done.value.code == 0

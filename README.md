@@ -149,7 +149,7 @@ report in runs/ gives its command, and `make benches` repeats the tt runs.
 | Trim range on the schematic at tt | 26.86 MHz to 35.97 MHz, largest step 1.17 %, monotonic | runs/coverage.md |
 | f(31) at slow_hot on the schematic | 31.10 MHz, 1.82 % short of 31.68 MHz | runs/coverage.md |
 | Drift on the schematic | 7.4 % to 13.7 % over the corners, against 3 % | runs/drift.md |
-| Trim unit, 0.5 um by 32 um | MSB step spread 0.095 LSB at fast_cold, the worst corner | runs/trim_unit.md |
+| Trim unit, 0.5 um by 32 um | MSB step spread 0.095 LSB at fast_cold, the worst corner, against 0.1 LSB | runs/trim_unit.md |
 
 The core runs below the 30 MHz to 34 MHz window at the first sizes, because extraction adds
 about 9 fF to each ramp node. Sizing sets the final currents and capacitors.

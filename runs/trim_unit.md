@@ -36,7 +36,7 @@ You run it from the repository after the tables are built:
     python3 -m readyramp.cli tables
     python3 -m readyramp.cli trim-unit
 
-The options `--target`, `--lengths` and `--corner` change the limit in LSB, the allowed lengths in um and the corners. A length outside the tables (0.13 to 8 um) is refused.
+The options `--target`, `--lengths` and `--corner` change the limit in LSB, the allowed lengths in um and the corners. A length outside the tables is refused. The default lengths run from 1 to 8 um in 0.5 um steps and then 12, 16, 24 and 32 um.
 
 ## Results
 
@@ -65,6 +65,30 @@ L up to 8 um is not enough, and neither is W up to 4 um. The tool does not size 
 | fast_cold | 36.7 1/V | L ≥ 16 um (64 um²) | W ≥ 8.0 um (64 um²) |
 
 A unit of about 64 um² meets R6 at every corner. At the same current density the base leg is then 83.3 times as wide as the unit, about 2700 um² of gate at W = 4 um and L = 8 um and about 5300 um² at 64 um² per unit, against an area budget of 8000 um² for the whole oscillator. The tables must be extended in W or L before the tool can size this unit, and the base leg's area should be weighed against a higher unit current.
+
+## After the tables reached 32 um
+
+The tables were then extended to L = 32 um (*Device tables*), and the default lengths of the
+sizer with them. Run on 2026-12-24 with `python3 -m readyramp.cli trim-unit`, in 11 s:
+
+| Corner | W (um) | L (um) | Area (um²) | VGS (V) | gm/ID (1/V) | Unit spread | MSB step spread | Meets 0.1 LSB |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.50 | 24 | 12.0 | 0.292 | 13.7 | 1.74 % | 0.0971 LSB | yes |
+| slow_hot | 0.52 | 16 | 8.3 | 0.255 | 11.9 | 1.79 % | 0.0996 LSB | yes |
+| fast_cold | 0.50 | 32 | 16.0 | 0.295 | 15.4 | 1.71 % | 0.0950 LSB | yes |
+| sf_cap_wcs | 0.50 | 24 | 12.0 | 0.312 | 13.6 | 1.73 % | 0.0965 LSB | yes |
+| fs_cap_bcs | 0.50 | 24 | 12.0 | 0.273 | 13.8 | 1.75 % | 0.0977 LSB | yes |
+
+fast_cold sets the size, so the design point's unit is 0.5 um by 32 um, which meets R6 at every
+corner with the least margin (0.095 LSB) at fast_cold. A base leg at the unit's own length
+would be 41.7 um wide and about 1300 um² of gate. The design point therefore draws the base leg,
+the untrimmed copy and the input diode as fingers of the unit's 0.5 um width at L = 8 um, and
+takes their finger counts from the tables: at the unit's gate voltage an 8 um finger carries
+150.5 nA against the unit's 50.3 nA at tt, so the base leg needs 27.9 fingers for s0 = 1.2 %,
+and 28 are drawn. Because the two lengths do not track exactly, the finger count that gives
+s0 = 1.2 % runs from 26.7 at fs_cap_bcs to 29.4 at sf_cap_wcs, so with 28 fingers s0 moves from
+about 1.14 % to 1.26 % over the corners. The trim testbench measures the resulting steps
+(*Trim coverage on the schematic*).
 
 ## Hand calculation
 
