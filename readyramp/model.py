@@ -45,13 +45,12 @@ def mim_capacitance(kit_path, w, l, cap_corner="typ", temp=27.0):
     return nominal * (1 + tc1 * delta + tc2 * delta * delta)
 
 
-def wiring(extracted):
-    """Wiring capacitance of each net in an extracted netlist, in F, couplings counted on both nets."""
+def _wires(extracted):
+    """Yield (net, net, F) of every wiring capacitor in an extracted netlist."""
     try:
         text = Path(extracted).read_text()
     except OSError as error:
         raise ModelError(f"cannot read extracted netlist {extracted}: {error.strerror}") from None
-    total = {}
     found = False
     for line in text.splitlines():
         if not line.startswith("Cw"):
@@ -61,22 +60,24 @@ def wiring(extracted):
             value = float(words[3])
         except (IndexError, ValueError):
             raise ModelError(f"{extracted}: cannot read wiring capacitor '{line}'") from None
-        for net in words[1:3]:
-            total[net] = total.get(net, 0.0) + value
         found = True
+        yield words[1], words[2], value
     if not found:
         raise ModelError(f"{extracted} holds no wiring capacitance")
+
+
+def wiring(extracted):
+    """Wiring capacitance of each net in an extracted netlist, in F, couplings counted on both nets."""
+    total = {}
+    for first, second, value in _wires(extracted):
+        for net in (first, second):
+            total[net] = total.get(net, 0.0) + value
     return total
 
 
 def coupling(extracted, first, second):
     """Wiring capacitance between two nets of an extracted netlist, in F."""
-    total = 0.0
-    for line in Path(extracted).read_text().splitlines():
-        words = line.split()
-        if line.startswith("Cw") and len(words) >= 4 and {words[1], words[2]} == {first, second}:
-            total += float(words[3])
-    return total
+    return sum(value for one, other, value in _wires(extracted) if {one, other} == {first, second})
 
 
 # Comparator and ramp
@@ -243,13 +244,12 @@ class Core:
     def predict(self):
         cmc = self.point["cmc"]
         vdd, temp = self.corner.vdd, self.corner.temp
-        lookup = lambda kind, size: (lambda vgs, vds: self.table.lookup(kind, "id_w", size["l"], vgs, vds, 0.0, temp,
-                                                                        size["w"]))
+        per_width = lambda size: (lambda vgs, vds: self._id("pmos", size, vgs, vds) / size["w"])
 
         # gate voltages of the two sources from their diodes
         (diode1, current1), (diode2, current2) = self.diodes
-        vsg1 = diode_vgs(lookup("pmos", diode1), current1, diode1)
-        vsg2 = diode_vgs(lookup("pmos", diode2), current2, diode2)
+        vsg1 = diode_vgs(per_width(diode1), current1, diode1)
+        vsg2 = diode_vgs(per_width(diode2), current2, diode2)
         source1 = lambda v: self._id("pmos", cmc["source1"], vsg1, vdd - v)
         source2 = lambda vq: self._id("pmos", cmc["source2"], vsg2, vdd - vq)
         nm0 = lambda vramp, vq: self._id("nmos", cmc["nm0"], vramp, vq)

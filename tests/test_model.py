@@ -100,6 +100,16 @@ def test_wiring_sums_each_net(cases):
     assert wires["Q"] == pytest.approx(3.0e-15)
 
 
+def test_coupling_takes_one_pair(cases):
+    assert model.coupling(cases / "extracted_small.spice", "RAMP", "Q") == pytest.approx(2.0e-15)
+    assert model.coupling(cases / "extracted_small.spice", "Q", "VDD") == 0.0
+
+
+def test_coupling_of_garbled_netlist_fails(cases):
+    with pytest.raises(model.ModelError, match="cannot read wiring capacitor"):
+        model.coupling(cases / "extracted_garbled.spice", "RAMP", "Q")
+
+
 @pytest.mark.parametrize("case, words", [
     ("extracted_garbled.spice", "cannot read wiring capacitor"),
     ("extracted_no_wiring.spice", "no wiring capacitance"),

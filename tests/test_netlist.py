@@ -1,6 +1,4 @@
 # Netlist writer
-import re
-
 import pytest
 
 from readyramp import design, netlist
