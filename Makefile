@@ -4,9 +4,9 @@ PYTHON ?= python3
 TOOL = $(PYTHON) -m readyramp.cli
 CONFIG = signoff/osc32m.toml
 
-.PHONY: all install netlist layout signoff test benches trip core tables extracted latch compare check lock clean
+.PHONY: all install netlist layout rules signoff test benches trip core tables extracted latch compare check lock clean
 
-all: netlist layout signoff
+all: netlist layout rules signoff
 
 install:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pandas pytest klayout
@@ -17,6 +17,10 @@ netlist:
 
 layout:
 	$(TOOL) layout
+
+# guard ring and dummies of the trim array
+rules: layout
+	$(TOOL) check-array
 
 signoff: layout
 	signoff run $(CONFIG)
@@ -55,7 +59,7 @@ compare: tables extracted
 	mkdir -p runs/raw
 	$(TOOL) compare
 
-check: netlist layout test benches compare
+check: netlist layout rules test benches compare
 	signoff run $(CONFIG)
 
 # copy the locked specification while developing; CI uses the committed copy

@@ -13,6 +13,7 @@ class Stack:
     strips: list
     gates: list
     merged: bool = False
+    group: str = "row"
 
     def fingers(self):
         """Yield (name, drain, gate, source, fingers) of each device the stack stands for."""
@@ -24,10 +25,10 @@ class Stack:
             yield name, self.strips[index + 1], gate, self.strips[index], 1
 
 
-def leg(name, width, length, count, drain, gate, source="VSS"):
+def leg(name, width, length, count, drain, gate, source="VSS", group="row"):
     """One wide device of COUNT fingers, each WIDTH wide."""
     strips = [source if index % 2 == 0 else drain for index in range(count + 1)]
-    return Stack(name, "nmos", width, length, strips, [gate] * count, merged=True)
+    return Stack(name, "nmos", width, length, strips, [gate] * count, merged=True, group=group)
 
 
 @dataclass
@@ -171,13 +172,14 @@ def osc_trim(point):
     size = point["trim"]
     unit, length = size["unit"], size["leg_length"]
     stacks = [
-        leg("NMI", unit["w"], length, size["input_fingers"], "NG", "NG"),
-        leg("NMB", unit["w"], length, size["base_fingers"], "S1", "NG"),
-        leg("NMC", unit["w"], length, size["copy_fingers"], "S2", "NG"),
+        leg("NMI", unit["w"], length, size["input_fingers"], "NG", "NG", group="legs"),
+        leg("NMB", unit["w"], length, size["base_fingers"], "S1", "NG", group="legs"),
+        leg("NMC", unit["w"], length, size["copy_fingers"], "S2", "NG", group="legs"),
     ]
     for bit in range(TRIM_BITS):
         for index in range(2 ** bit):
-            stacks.append(Stack(f"NU{bit}_{index}", "nmos", unit["w"], unit["l"], ["VSS", f"U{bit}"], ["NG"]))
+            stacks.append(Stack(f"NU{bit}_{index}", "nmos", unit["w"], unit["l"], ["VSS", f"U{bit}"], ["NG"],
+                                group="units"))
         stacks.append(Stack(f"NS{bit}", "nmos", size["switch"]["w"], size["switch"]["l"], [f"U{bit}", "S1"],
                             [f"TRIM{bit}"]))
     amplifier, cascode = size["amplifier"], size["cascode"]
@@ -196,7 +198,7 @@ def osc_trim(point):
     ]
     # the cascodes deliver into the PMOS diodes
     stacks = [Stack(s.name, s.kind, s.w, s.l, [("VB1" if net == "O1" else "VB2" if net == "O2" else net)
-                                               for net in s.strips], s.gates, s.merged) for s in stacks]
+                                               for net in s.strips], s.gates, s.merged, s.group) for s in stacks]
     ports = ["VDD", "VSS", "VP"] + [f"TRIM{bit}" for bit in range(TRIM_BITS)] + ["VB1", "VB2"]
     return Cell("osc_trim", ports, stacks)
 

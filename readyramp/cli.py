@@ -101,6 +101,29 @@ def _trim_unit(args):
     raise SystemExit(1 if misses else 0)
 
 
+def _check_array(args):
+    from . import rules
+    from .cells import TRIM_BITS
+    from .layout.cells import END_DUMMIES
+    point = design.load(args.design)
+    try:
+        unit = point["trim"]["unit"]
+        wanted = rules.Array(float(unit["w"]), float(unit["l"]), 2 ** TRIM_BITS - 1, END_DUMMIES)
+    except (KeyError, TypeError, ValueError):
+        raise design.DesignError(f"design point {args.design} has no valid size for trim.unit") from None
+    print(f"check-array: {args.gds}, {wanted.units} units of {wanted.w:g} um by {wanted.l:g} um "
+          f"with {wanted.ends} dummies at each end", flush=True)
+    try:
+        findings = rules.check(rules.load(args.gds), wanted)
+    except rules.RulesError as error:
+        print(f"ready-ramp: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
+    for finding in findings:
+        print(f"check-array: {finding}")
+    print("check-array: FAIL" if findings else "check-array: PASS, closed ring, end dummies and dummy stripes")
+    raise SystemExit(1 if findings else 0)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ready-ramp", description="Sizing tool for current-mode relaxation oscillators")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -150,6 +173,11 @@ def main(argv=None):
     trim_unit.add_argument("--lengths", type=_trim_lengths,
                            help="allowed unit lengths in um, with commas (default 1 to 8 in 0.5 steps)")
     trim_unit.set_defaults(run=_trim_unit)
+
+    check_array = commands.add_parser("check-array", help="check the trim array's guard ring and dummies in a layout")
+    check_array.add_argument("--design", default="design/osc32m.json")
+    check_array.add_argument("--gds", default="build/gds/osc_trim.gds")
+    check_array.set_defaults(run=_check_array)
 
     args = parser.parse_args(argv)
     try:

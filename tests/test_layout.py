@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from readyramp import cells, design, kit
+from readyramp.layout import array
 from readyramp.layout import cells as layouts
 from readyramp.layout import pcells, rows
 
@@ -62,14 +63,57 @@ def test_every_port_labelled_on_metal(drawn, point):
             assert found.get(port), f"{name}: port {port} has no label on metal"
 
 
+def _dummies(description):
+    return sum(column.dummy for item in layouts.trim_rows(description) if isinstance(item, array.DeviceRow)
+               for column in item.columns)
+
+
 def test_gate_count_matches_netlist(drawn, point):
-    # one poly-over-active region for each MOS finger of the schematic
+    # one poly-over-active region for each MOS finger of the schematic and each dummy
     for name in layouts.DRAWN:
-        build = cells.CELLS[name]
+        description = cells.CELLS[name](point)
         layout = drawn[name]
         gates = (_region(layout, (5, 0)) & _region(layout, (1, 0))).merged()
-        fingers = sum(len(stack.gates) for stack in build(point).stacks)
-        assert gates.count() == fingers, name
+        fingers = sum(len(stack.gates) for stack in description.stacks)
+        assert gates.count() == fingers + _dummies(description), name
+    assert _dummies(cells.osc_trim(point)) == 2 * layouts.END_DUMMIES
+
+
+def test_binary_order_is_common_centroid():
+    order = array.binary_order(5)
+    assert len(order) == 31
+    assert order == order[::-1]
+    assert order[15] == 0
+    for bit in range(5):
+        places = [place for place, found in enumerate(order) if found == bit]
+        assert len(places) == 2 ** bit
+        assert sum(places) / len(places) == 15
+
+
+def test_binary_order_of_three_bits():
+    assert array.binary_order(3) == [2, 1, 2, 0, 2, 1, 2]
+
+
+def test_spread_interleaves_every_group():
+    order = array.spread({"NMI": 17, "NMB": 28, "NMC": 28})
+    assert len(order) == 73
+    assert [order.count(name) for name in ("NMI", "NMB", "NMC")] == [17, 28, 28]
+    # no leg holds more than two neighbouring places
+    assert all(len(set(order[index:index + 3])) > 1 for index in range(71))
+
+
+def test_trim_rows(point):
+    items = layouts.trim_rows(cells.osc_trim(point))
+    kinds = [type(item).__name__ for item in items]
+    assert kinds == ["DeviceRow", "DeviceRow", "StripeRow", "DeviceRow", "StripeRow"]
+    units = items[3].columns
+    assert [column.dummy for column in units[:2] + units[-2:]] == [True] * 4
+    drains = [column.drain for column in units[2:-2]]
+    assert drains == [f"U{bit}" for bit in array.binary_order(5)]
+    legs = [column.name for item in items[:2] for column in item.columns]
+    assert sorted(set(legs)) == ["NMB", "NMC", "NMI"]
+    assert [legs.count(name) for name in ("NMI", "NMB", "NMC")] == [17, 28, 28]
+    assert items[2].count == items[4].count == len(units)
 
 
 def test_cmc_has_one_ramp_capacitor(drawn, point):

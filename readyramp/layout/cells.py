@@ -1,24 +1,30 @@
 # Cell layouts
+import dataclasses
+import math
 from pathlib import Path
 
 import klayout.db as db
 
 from .. import design, kit as kits
 from ..cells import CELLS
+from . import array, pcells, rows
 
-# cells drawn so far; osc_trim has a schematic only
-DRAWN = ("osc_cmc", "osc_latch", "osc_ref")
-from . import pcells, rows
+# cells drawn so far; the top cell osc32m has a schematic only
+DRAWN = ("osc_cmc", "osc_latch", "osc_ref", "osc_trim")
 
 STACK_HALF = 350
 TOP_HALF = 820
 
 # resistor chain, nm
 SEGMENT_PITCH = 860
-CONT_PITCH = 340
 RING_CLEAR = 600
-RING_BAR = 300
+RING_BAR = array.TIE
 HOP_RISE = 650
+
+# trim array, nm
+END_DUMMIES = 2
+TRIAL_DEPTH = 200000
+ARRAY_DROP = 4 * rows.TRACK_PITCH
 
 
 def _ramp_cap(row, capacitor, bottom):
@@ -62,13 +68,6 @@ def _ramp_cap(row, capacitor, bottom):
     row.terminals.append(rows.Terminal(capacitor.top, x_top, stack_y + 310, "lower"))
 
 
-def _ring_bar(row, left, bottom, right, top):
-    size = {"w": pcells.um((right - left) / 1000), "l": pcells.um((top - bottom) / 1000)}
-    bar = pcells.variant(row.layout, "ptap1", size)
-    activ = pcells.boxes(row.layout, bar, "Activ")[0]
-    row.cell.insert(db.CellInstArray(bar.cell_index(), db.Trans(left - activ.left, bottom - activ.bottom)))
-
-
 def _resistor_chain(row, resistors, bottom):
     """Series rppd chain below the lower channel, in its own ptap1 ring.
 
@@ -109,11 +108,6 @@ def _resistor_chain(row, resistors, bottom):
     origin_y = ring_top - RING_BAR - RING_CLEAR - extent.top
     ring_bottom = origin_y + extent.bottom - RING_CLEAR - RING_BAR
 
-    # The ptap1 PCell centres its contacts, so a side bar of any length can put its end contact
-    # closer than Cnt.b to the bottom bar's. Lengths of 340k + 140 nm keep the usual 160 nm end.
-    side = ring_top - ring_bottom - 2 * RING_BAR
-    ring_bottom -= (140 - side) % CONT_PITCH
-
     # place the segments
     for index in range(count):
         x = origin_x + index * SEGMENT_PITCH
@@ -126,14 +120,8 @@ def _resistor_chain(row, resistors, bottom):
         right = origin_x + (index + 1) * SEGMENT_PITCH + pad.right
         row.shape("Metal1", left, origin_y + pad.bottom, right, origin_y + pad.top)
 
-    # draw the ring from four ptap1 bars and join their metal at the corners
-    inner_top = ring_top - RING_BAR
-    _ring_bar(row, ring_left, ring_top - RING_BAR, ring_right, ring_top)
-    _ring_bar(row, ring_left, ring_bottom, ring_right, ring_bottom + RING_BAR)
-    _ring_bar(row, ring_left, ring_bottom + RING_BAR, ring_left + RING_BAR, inner_top)
-    _ring_bar(row, ring_right - RING_BAR, ring_bottom + RING_BAR, ring_right, inner_top)
-    for x in (ring_left, ring_right - RING_BAR):
-        row.shape("Metal1", x + 70, ring_bottom + 20, x + 230, ring_top - 20)
+    # ring the chain with ptap1
+    array.ring(row, db.Box(ring_left + RING_BAR, ring_bottom + RING_BAR, ring_right - RING_BAR, ring_top - RING_BAR))
 
     # strap the VSS end to the ring and take the top bar up
     ground_pad = origin_x + (count - 1) * SEGMENT_PITCH + pad_x
@@ -150,19 +138,96 @@ def _resistor_chain(row, resistors, bottom):
     row.terminals.append(rows.Terminal(resistors[0].first, x_signal, hop_y, "lower"))
 
 
+def trim_rows(description):
+    """Rows of the trim array from the bottom: leg fingers, then the binary units between dummy stripes.
+
+    The units stand in common-centroid order with two dummies at each end. The fingers of the
+    input, base and copy legs are interleaved over two rows, the second one reversed.
+    """
+    units = [stack for stack in description.stacks if stack.group == "units"]
+    legs = [stack for stack in description.stacks if stack.group == "legs"]
+    if not units:
+        return []
+    if any(stack.strips[0] != "VSS" for stack in units + legs):
+        raise array.ArrayError("every device of the trim array must have its source on VSS")
+
+    # units of each leg, the leg of 2**k units being bit k
+    by_drain = {}
+    for stack in units:
+        by_drain.setdefault(stack.strips[1], []).append(stack)
+    bits = len(by_drain)
+    by_bit = {}
+    for drain, members in by_drain.items():
+        bit = int(math.log2(len(members)))
+        if 2 ** bit != len(members) or bit in by_bit:
+            raise array.ArrayError(f"trim legs of {sorted(len(m) for m in by_drain.values())} units are not binary")
+        by_bit[bit] = list(members)
+    columns = [array.dummy() for _ in range(END_DUMMIES)]
+    for bit in array.binary_order(bits):
+        stack = by_bit[bit].pop()
+        columns.append(array.Column(stack.name, stack.strips[1], stack.gates[0]))
+    columns += [array.dummy() for _ in range(END_DUMMIES)]
+    unit = units[0]
+    items = []
+
+    # leg fingers spread over two rows
+    if legs:
+        fingers = {stack.name: len(stack.gates) for stack in legs}
+        named = {stack.name: stack for stack in legs}
+        order = array.spread(fingers)
+        half = (len(order) + 1) // 2
+        for part in (list(reversed(order[half:])), order[:half]):
+            items.append(array.DeviceRow(legs[0].w, legs[0].l, [
+                array.Column(name, named[name].strips[1], named[name].gates[0]) for name in part]))
+
+    items += [
+        array.StripeRow(unit.w, len(columns), tie_below=bool(legs)),
+        array.DeviceRow(unit.w, unit.l, columns),
+        array.StripeRow(unit.w, len(columns)),
+    ]
+    return items
+
+
+def _trim_array(row, items, top):
+    """Trim array below the lower channel, its tracks taken up left of it and VSS from its ring."""
+    left = row.placed[0].left
+    nets = array.nets(items)
+    free = [column for column in row.left_columns(len(nets) + 8)
+            if column <= left - array.EXIT_CLEAR and column not in row.reserved]
+    if len(free) < len(nets):
+        raise rows.RouteError(f"no free columns for the trim array's {len(nets)} nets")
+    exits = dict(zip(nets, free))
+    row.reserved += list(exits.values())
+    ring = array.draw(row, items, left, top, exits)
+
+    # VSS from the ring's top bar
+    inside = [column for column in row.gaps() if column not in row.reserved
+              and ring.left + 1000 <= column <= ring.right - 1000]
+    if not inside:
+        raise rows.RouteError("no free column over the trim array's ring for VSS")
+    row.reserved.append(inside[0])
+    row.terminals.append(rows.Terminal("VSS", inside[0], ring.top - array.TIE // 2, "lower"))
+
+
 def draw(layout, description):
     cell = layout.create_cell(description.name)
-    row = rows.place(layout, cell, description)
-    if description.capacitors or description.resistors:
+    in_row = dataclasses.replace(description, stacks=[s for s in description.stacks if s.group == "row"])
+    items = trim_rows(description)
+    row = rows.place(layout, cell, in_row)
+    if description.capacitors or description.resistors or items:
         # the channel depth is known only after routing, so route once to find it
         trial = layout.create_cell(description.name + "_trial")
-        probe = rows.place(layout, trial, description)
+        probe = rows.place(layout, trial, in_row)
+        if items:
+            _trim_array(probe, items, -TRIAL_DEPTH)
         bottom, _ = rows.route(probe)
         layout.prune_cell(trial.cell_index(), -1)
         for capacitor in description.capacitors:
             _ramp_cap(row, capacitor, bottom - 4 * rows.TRACK_PITCH)
         if description.resistors:
             _resistor_chain(row, description.resistors, bottom - 4 * rows.TRACK_PITCH)
+        if items:
+            _trim_array(row, items, bottom - ARRAY_DROP)
     rows.route(row)
     cell.flatten(True)
 

@@ -1,5 +1,6 @@
 # Kit PCells and layers
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -28,7 +29,16 @@ def register(kit_path):
     for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # The library writes preprocessed modules under fixed names in the temp folder and then
+    # deletes them, so two processes that import it at once remove each other's files.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sg13g2_pycells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = saved
     if db.Library.library_by_name("SG13_dev") is None:
         raise PCellError("the SG13_dev PCell library did not register")
 

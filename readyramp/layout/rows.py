@@ -70,10 +70,13 @@ class Row:
                 columns += [middle - 400, middle + 400]
             else:
                 columns.append(middle)
-        left, right = self.placed[0].left, self.placed[-1].right
-        columns += [left - 400 - 500 * index for index in range(4)]
-        columns += [right + 400 + 500 * index for index in range(4)]
-        return [_grid(column) for column in columns]
+        right = self.placed[-1].right
+        columns = [_grid(column) for column in columns] + self.left_columns(4)
+        return columns + [_grid(right + 400 + 500 * index) for index in range(4)]
+
+    def left_columns(self, count):
+        """Metal1 columns left of the row, nearest first."""
+        return [_grid(self.placed[0].left - 400 - 500 * index) for index in range(count)]
 
 
 def _grid(value, step=10):

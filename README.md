@@ -20,7 +20,7 @@ is Ibias1/(2·C·Vgs0).
 | `osc_cmc` | One comparator half: Ibias1 and Ibias2 PMOS sources, ramp cap_cmim, reset switch, NM0, output inverter | drawn, DRC, LVS and extraction pass |
 | `osc_latch` | NOR SR latch with enable gating and the CLK buffer | drawn, DRC, LVS and extraction pass |
 | `osc_ref` | Threshold-referenced bias current source with start-up, enable and READY | drawn, DRC, LVS and extraction pass |
-| `osc_trim` | Regulated-cascode mirror with the 5-bit trim array | schematic only |
+| `osc_trim` | Regulated-cascode mirror with the 5-bit trim array | drawn, DRC, LVS and extraction pass |
 | `osc32m` | Top cell | schematic only |
 
 ### Ports of the cells
@@ -55,6 +55,26 @@ of osc_ref's R_ref sit side by side in their own ptap1 guard ring below its chan
 group longer than 19 um gets a second ntap1 so that no PMOS is more than 20 um from a well tie
 (LU.a). Every port is labelled on Metal2. The ntap1 PCell draws an nBuLay that the kit's deck finds too narrow
 once the well is merged (NBL.a), so that layer is removed from the drawn cell.
+
+osc_trim has its switches, regulation amplifiers, cascodes and PMOS devices in such a row, and
+every long NMOS of the mirror in a trim array below the row's lower channel, inside one ptap1
+guard ring. The 31 units of the five legs stand upright side by side in one row, in
+common-centroid order: the LSB unit sits in the middle and every leg is symmetric about it. Two
+dummy units at each end have gate, drain and source on VSS, and a row of dummy gate-poly stripes
+over field lies directly above and below the units. The dummy rows are stripes rather than
+devices because every drawn device is simulated in the extracted netlist, and the simulation
+cost follows the device count. The fingers of the input, base and copy legs stand in two rows
+under the units, interleaved, and a ptap1 strip between them and the units keeps every NMOS
+within 20 um of a tie (LU.b). Each device has its source on a Metal1 bar tied to the ring and its
+gate contacted on a poly pad beside it. Gates and drains reach Metal2 tracks across the middle of
+the channel, which leave the ring on the left and turn up on Metal1 to the row's lower channel.
+
+`make rules` runs `ready-ramp check-array` on build/gds/osc_trim.gds. It passes when the layout
+holds one row of 35 devices of the unit's size on one pitch (31 units and 2 dummies at each
+end), a dummy stripe within 1 um beyond both ends of every column, and a closed ring of p+
+diffusion around them. A missing or unreadable layout fails. The sign-off run plants four faults
+in this array: the ring left out and the dummies left out (caught by the array check), two gate
+contacts 0.14 um apart (caught by DRC) and the LSB unit's drain wire cut (caught by LVS).
 
 ## Running it
 
@@ -133,6 +153,7 @@ report in runs/ gives its command, and `make benches` repeats the tt runs.
 | osc_cmc area | 426 um² | `signoff run signoff/osc32m.toml` |
 | osc_latch area | 376 um² | `signoff run signoff/osc32m.toml` |
 | osc_ref area | 1729 um² | `signoff run signoff/osc32m.toml` |
+| osc_trim area | 3528 um² | `signoff run signoff/osc32m.toml` |
 | Reference current into a trim-like load, over the five corners | 2.33 uA to 2.75 uA, extracted | runs/ref_schematic.md |
 | Trip voltage at code 16, tt, 1.20 V | 0.412 V | runs/trip.md |
 | Largest supply deviation of the trip, 1.08 V to 1.32 V | 0.41 % at tt, 0.45 % over the corners | runs/trip.md |
