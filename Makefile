@@ -4,7 +4,7 @@ PYTHON ?= python3
 TOOL = $(PYTHON) -m readyramp.cli
 CONFIG = signoff/osc32m.toml
 
-.PHONY: all install netlist layout rules signoff test benches trip core tables extracted latch compare check lock clean
+.PHONY: all install netlist netlist-check layout rules signoff test benches trip core tables extracted latch compare check lock clean
 
 all: netlist layout rules signoff
 
@@ -14,6 +14,10 @@ install:
 
 netlist:
 	$(TOOL) netlist
+
+# committed netlists against the design point; CI runs this rather than rewriting them
+netlist-check:
+	$(TOOL) netlist --check
 
 layout:
 	$(TOOL) layout
@@ -33,15 +37,21 @@ test:
 # trip voltage and core runs on the extracted cells, each checked by its report reader
 benches: trip core
 
+# Show what signoff printed, and run the reader even when signoff failed so that it quotes
+# the logs of the runs without figures. The reader's failure comes first, then signoff's.
 trip: layout
 	mkdir -p runs/raw
-	signoff sim $(CONFIG) trip --corner tt --at vdd=1.08,1.2,1.32 --at ibias2=8.39u,10u,11.51u > runs/raw/trip.txt
-	$(PYTHON) -m readyramp.reports trip runs/raw/trip.txt
+	signoff sim $(CONFIG) trip --corner tt --at vdd=1.08,1.2,1.32 --at ibias2=8.39u,10u,11.51u \
+		--out build/signoff/osc32m.sim.trip > runs/raw/trip.txt; status=$$?; cat runs/raw/trip.txt; \
+	$(PYTHON) -m readyramp.reports trip runs/raw/trip.txt --logs build/signoff/osc32m.sim.trip || exit; \
+	exit $$status
 
 core: layout
 	mkdir -p runs/raw
-	signoff sim $(CONFIG) core --corner tt > runs/raw/core.txt
-	$(PYTHON) -m readyramp.reports core runs/raw/core.txt
+	signoff sim $(CONFIG) core --corner tt --out build/signoff/osc32m.sim.core > runs/raw/core.txt; \
+	status=$$?; cat runs/raw/core.txt; \
+	$(PYTHON) -m readyramp.reports core runs/raw/core.txt --logs build/signoff/osc32m.sim.core || exit; \
+	exit $$status
 
 # device tables of every corner, cached under build/tables
 tables:
@@ -59,7 +69,7 @@ compare: tables extracted
 	mkdir -p runs/raw
 	$(TOOL) compare
 
-check: netlist layout rules test benches compare
+check: netlist-check layout rules test benches compare
 	signoff run $(CONFIG)
 
 # copy the locked specification while developing; CI uses the committed copy

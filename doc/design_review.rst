@@ -105,8 +105,67 @@ First review
      - No fault or view is built yet (``unbuilt:fault:*``, ``unbuilt:view:verilog``).
      - open
 
-Second review
--------------
+Second round, R12 to R16
+------------------------
+
+These were found after the first landing by working cases through the changed plan with
+arithmetic and two small models, without simulation. Each is open until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 8
+
+   * - ID
+     - Finding
+     - Severity
+     - Test or run that will cover it
+     - State
+   * - R12
+     - One long window beside short ones cannot hold the calibrated frequency within 1 %.
+       With f(k) at −0.03 % and f(k+1) at +1.17 %, a long count of k that is one edge low
+       and a short count of k+1 that is one edge low keep k+1. Nor do the search bits measure
+       both neighbours of the final code.
+     - high, the cal rows fail
+     - Icarus cases at a decision edge with both long counts one edge off in opposite senses,
+       and the cal bench at every corner (``unbuilt:cal:rtl``, ``osc32m:spec:cal``).
+     - open
+   * - R13
+     - A window synchronised on one CLK edge spans whole periods, so a count of both edges is
+       always even and can be two edges off, 1.14 % at 336 edges.
+     - high, the cal rows fail
+     - An Icarus case that fails when every count is even (``unbuilt:cal:rtl``).
+     - open
+   * - R14
+     - At a 16.5 % delay share, s0 = 1.2 % gives a frequency range of only 1.30, which leaves
+       a window of 0.18 MHz for the untrimmed frequency once rppd, drift and three sigma of
+       the core's mismatch are covered.
+     - high, the cal rows fail at slow_hot or fast_cold
+     - The coverage run with three sigma of the untrimmed mismatch taken off at slow_hot and
+       fast_cold, and the margins of the refine step (``unbuilt:sizer:refine``). The coverage
+       run without mismatch already misses slow_hot by 1.82 % (``runs/coverage.md``,
+       ``miss:coverage_slow_hot``).
+     - open
+   * - R15
+     - The cost rows assumed a simulator speed that was never measured, so the cal bench alone
+       needed 97 to 160 core-minutes against 60.
+     - medium, CI runs past its time
+     - ``.ci/run`` timed on 2 cores in every issue that adds a bench. Measured so far: 0.113
+       simulated us per core-second on the extracted core (``runs/core.md``) and 0.044 for the
+       trim bench on the whole schematic (``runs/coverage.md``), both below the 0.1 of the
+       budget (``miss:core_cost``).
+     - open
+   * - R16
+     - Three budget rows left out runs that the plan requires: the DRC run again for
+       mirror_cut_spacing, one start-up for each trim code, and one start-up for each drift
+       temperature.
+     - medium, CI runs past its time
+     - The trim bench steps every code in one transient (``benches/trim.sp``), the drift bench
+       runs each temperature with its own start-up, and each bench's cost stands in its run
+       report. mirror_cut_spacing runs the DRC deck again in every sign-off run.
+     - open
+
+Cases after the first landing
+-----------------------------
 
 Both cases were found by reading the plan. Neither part is built yet, so each rule below is
 carried in the reason of its pending row and must be met when the part is built.

@@ -7,6 +7,13 @@ from . import design, kit
 
 def _netlist(args):
     from . import netlist
+    if args.check:
+        print(f"netlist: comparing {args.out}/*.spice with the netlists of {args.design}", flush=True)
+        differ = netlist.compare(args.design, args.out)
+        for line in differ:
+            print(f"netlist: {line}")
+        print(f"netlist: FAIL, run `ready-ramp netlist` and commit {args.out}" if differ else "netlist: PASS")
+        raise SystemExit(1 if differ else 0)
     for path in netlist.write(args.design, args.out):
         print(f"wrote {path}")
 
@@ -105,12 +112,8 @@ def _check_array(args):
     from . import rules
     from .cells import TRIM_BITS
     from .layout.cells import END_DUMMIES
-    point = design.load(args.design)
-    try:
-        unit = point["trim"]["unit"]
-        wanted = rules.Array(float(unit["w"]), float(unit["l"]), 2 ** TRIM_BITS - 1, END_DUMMIES)
-    except (KeyError, TypeError, ValueError):
-        raise design.DesignError(f"design point {args.design} has no valid size for trim.unit") from None
+    unit = design.load(args.design)["trim"]["unit"]
+    wanted = rules.Array(unit["w"], unit["l"], 2 ** TRIM_BITS - 1, END_DUMMIES)
     print(f"check-array: {args.gds}, {wanted.units} units of {wanted.w:g} um by {wanted.l:g} um "
           f"with {wanted.ends} dummies at each end", flush=True)
     try:
@@ -124,59 +127,98 @@ def _check_array(args):
     raise SystemExit(1 if findings else 0)
 
 
+class _Help(argparse.ArgumentDefaultsHelpFormatter):
+    # an option without a value gives its default in words, which argparse would follow with "(default: None)"
+    def _get_help_string(self, action):
+        if action.default is None and "(default" in (action.help or ""):
+            return action.help
+        return super()._get_help_string(action)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ready-ramp", description="Sizing tool for current-mode relaxation oscillators")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    netlist = commands.add_parser("netlist", help="write cells/*.spice from the design point")
-    netlist.add_argument("--design", default="design/osc32m.json")
-    netlist.add_argument("--out", default="cells")
+    netlist = commands.add_parser(
+        "netlist", formatter_class=_Help, help="write cells/*.spice from the design point",
+        description="Reads the design point and writes the SPICE netlist of each cell (NAME.spice) into --out.")
+    netlist.add_argument("--design", default="design/osc32m.json", help="design point")
+    netlist.add_argument("--out", default="cells", help="folder for the netlists")
+    netlist.add_argument("--check", action="store_true",
+                         help="write nothing; fail when a netlist in --out differs from the design point's")
     netlist.set_defaults(run=_netlist)
 
-    layout = commands.add_parser("layout", help="draw build/gds/*.gds from the design point")
-    layout.add_argument("--design", default="design/osc32m.json")
-    layout.add_argument("--out", default="build/gds")
+    layout = commands.add_parser(
+        "layout", formatter_class=_Help, help="draw build/gds/*.gds from the design point",
+        description="Reads the design point and writes the layout of each cell (NAME.gds) into --out.")
+    layout.add_argument("--design", default="design/osc32m.json", help="design point")
+    layout.add_argument("--out", default="build/gds", help="folder for the layouts")
     layout.set_defaults(run=_layout)
 
-    tables = commands.add_parser("tables", help="build the device tables of every corner into build/tables")
-    tables.add_argument("--spec", default="signoff/osc32m.limits.toml")
-    tables.add_argument("--out", default="build/tables")
-    tables.add_argument("--corner", action="append", help="build only this corner (may be repeated)")
-    tables.add_argument("--jobs", type=int, help="corners built side by side (default: one per corner, up to the cores)")
+    tables = commands.add_parser(
+        "tables", formatter_class=_Help, help="build the device tables of every corner into build/tables",
+        description="Reads the corners of --spec and the kit's MOSFET models, and writes the device tables of each "
+                    "corner (CORNER.npz) into --out, with the ngspice deck and log of each corner in --out/run/CORNER. "
+                    "A table that still matches the kit and the grid is reused. A corner that fails leaves no file "
+                    "behind and keeps its earlier table.")
+    tables.add_argument("--spec", default="signoff/osc32m.limits.toml", help="specification that lists the corners")
+    tables.add_argument("--out", default="build/tables", help="folder for the tables")
+    tables.add_argument("--corner", action="append",
+                        help="build only this corner, may be repeated (default: every corner of --spec)")
+    tables.add_argument("--jobs", type=int,
+                        help="corners built side by side (default: one per corner, up to the number of cores)")
     tables.set_defaults(run=_tables)
 
-    characterise_latch = commands.add_parser("characterise-latch",
-                                             help="write the toggle delays and charge of osc_latch per corner")
-    characterise_latch.add_argument("--corner", default="tt,slow_hot,fast_cold", help="corners, with commas between them")
-    characterise_latch.add_argument("--config", default="signoff/osc32m.toml")
-    characterise_latch.add_argument("--out", default="design/osc_latch.timing.json")
+    characterise_latch = commands.add_parser(
+        "characterise-latch", formatter_class=_Help, help="write the toggle delays and charge of osc_latch per corner",
+        description="Runs the latch bench of --config through 'signoff sim' at each corner, and writes the toggle "
+                    "delays and charge of osc_latch to --out.")
+    characterise_latch.add_argument("--corner", default="tt,slow_hot,fast_cold",
+                                    help="corners, with commas between them")
+    characterise_latch.add_argument("--config", default="signoff/osc32m.toml",
+                                    help="signoff configuration of the bench")
+    characterise_latch.add_argument("--out", default="design/osc_latch.timing.json", help="timing file to write")
     characterise_latch.set_defaults(run=_characterise_latch)
 
-    compare = commands.add_parser("compare", help="compare the model with the extracted cells' benches")
-    compare.add_argument("--design", default="design/osc32m.json")
-    compare.add_argument("--spec", default="signoff/osc32m.limits.toml")
-    compare.add_argument("--config", default="signoff/osc32m.toml")
-    compare.add_argument("--latch", default="design/osc_latch.timing.json")
-    compare.add_argument("--tables", default="build/tables")
-    compare.add_argument("--extracted", default="build/extracted", help="folder that signoff extract wrote")
+    compare = commands.add_parser(
+        "compare", formatter_class=_Help, help="compare the model with the extracted cells' benches",
+        description="Reads the design point, the corners of --spec, the latch timing, the device tables and the "
+                    "extracted netlists, and runs the trip, half and core benches of --config through 'signoff sim'. "
+                    "It writes their output into --out and prints the model's error in each figure at each corner.")
+    compare.add_argument("--design", default="design/osc32m.json", help="design point")
+    compare.add_argument("--spec", default="signoff/osc32m.limits.toml", help="specification that lists the corners")
+    compare.add_argument("--config", default="signoff/osc32m.toml", help="signoff configuration of the benches")
+    compare.add_argument("--latch", default="design/osc_latch.timing.json",
+                         help="latch timing that `make latch` writes")
+    compare.add_argument("--tables", default="build/tables",
+                         help="folder of the device tables that `make tables` writes")
+    compare.add_argument("--extracted", default="build/extracted",
+                         help="folder of the extracted netlists that `make extracted` writes")
     compare.add_argument("--corner", default="tt,slow_hot,fast_cold", help="corners, with commas between them")
-    compare.add_argument("--out", default="runs/raw/model")
+    compare.add_argument("--out", default="runs/raw/model", help="folder for the output of 'signoff sim'")
     compare.set_defaults(run=_compare)
 
-    trim_unit = commands.add_parser("trim-unit", help="size the trim unit for the MSB step's mismatch at every corner")
-    trim_unit.add_argument("--design", default="design/osc32m.json")
-    trim_unit.add_argument("--spec", default="signoff/osc32m.limits.toml")
-    trim_unit.add_argument("--tables", default="build/tables")
+    trim_unit = commands.add_parser(
+        "trim-unit", formatter_class=_Help, help="size the trim unit for the MSB step's mismatch at every corner",
+        description="Reads the design point, the corners of --spec, the device tables and the kit's mismatch "
+                    "parameters, and prints the size of the trim unit at each corner. It writes no file.")
+    trim_unit.add_argument("--design", default="design/osc32m.json", help="design point")
+    trim_unit.add_argument("--spec", default="signoff/osc32m.limits.toml", help="specification that lists the corners")
+    trim_unit.add_argument("--tables", default="build/tables", help="folder of the device tables")
     trim_unit.add_argument("--corner", default="tt,slow_hot,fast_cold,sf_cap_wcs,fs_cap_bcs",
                            help="corners, with commas between them")
-    trim_unit.add_argument("--target", type=float, help="largest MSB step spread in LSB (default 0.1)")
+    trim_unit.add_argument("--target", type=float, help="largest MSB step spread in LSB (default: 0.1)")
     trim_unit.add_argument("--lengths", type=_trim_lengths,
-                           help="allowed unit lengths in um, with commas (default 1 to 8 in 0.5 steps)")
+                           help="allowed unit lengths in um, with commas between them "
+                                "(default: 1 to 8 in steps of 0.5, then 12, 16, 24 and 32)")
     trim_unit.set_defaults(run=_trim_unit)
 
-    check_array = commands.add_parser("check-array", help="check the trim array's guard ring and dummies in a layout")
-    check_array.add_argument("--design", default="design/osc32m.json")
-    check_array.add_argument("--gds", default="build/gds/osc_trim.gds")
+    check_array = commands.add_parser(
+        "check-array", formatter_class=_Help, help="check the trim array's guard ring and dummies in a layout",
+        description="Reads the design point and the layout of osc_trim, and prints every fault of the trim array's "
+                    "guard ring, end dummies and dummy stripes. It writes no file.")
+    check_array.add_argument("--design", default="design/osc32m.json", help="design point")
+    check_array.add_argument("--gds", default="build/gds/osc_trim.gds", help="layout of osc_trim")
     check_array.set_defaults(run=_check_array)
 
     args = parser.parse_args(argv)

@@ -26,6 +26,16 @@ class CompareError(Exception):
     pass
 
 
+def missing_inputs(latch_path, tables_root, extracted, names):
+    """Return a line for every input of the comparison that does not exist, with the make target that writes it."""
+    wanted = [(Path(extracted) / f"{cell}.spice", "make extracted", "build/extracted")
+              for cell in ("osc_cmc", "osc_latch")]
+    wanted += [(Path(tables_root) / f"{name}.npz", "make tables", "build/tables") for name in names]
+    wanted.append((Path(latch_path), "make latch", "design/osc_latch.timing.json"))
+    return [f"{path} is missing (`{target}` writes {written})"
+            for path, target, written in wanted if not path.is_file()]
+
+
 def latch_timing(path, corner):
     """Mean release delay and charge of the two toggles of osc_latch at CORNER."""
     try:
@@ -71,7 +81,13 @@ def _sim(config, bench, corner, out, extra=()):
     with open(text, "w") as handle:
         done = subprocess.run(command, stdout=handle, stderr=subprocess.PIPE, text=True)
     if done.returncode != 0:
-        raise CompareError(f"{' '.join(command)} failed: {done.stderr.strip()[-400:]}")
+        # let the report reader quote the logs of the runs that gave no figures
+        why = done.stderr.strip()[-400:] or f"exit status {done.returncode}"
+        try:
+            reports.read(text, bench, logs=out / f"{bench}_{corner}", config=config)
+        except reports.ReportError as error:
+            why = str(error)
+        raise CompareError(f"{' '.join(command)} failed: {why}")
     try:
         runs = reports.read(text, bench)
     except reports.ReportError as error:
@@ -140,6 +156,9 @@ def run(point_path, limits, config, latch_path, tables_root, extracted, names, o
     missing = sorted(set(names) - {row["name"] for row in rows})
     if missing:
         raise CompareError(f"{limits} has no corner {', '.join(missing)}")
+    absent = missing_inputs(latch_path, tables_root, extracted, names)
+    if absent:
+        raise CompareError("cannot compare without its inputs:\n" + "\n".join(f"  {line}" for line in absent))
     predicted = predict(point, rows, latch_path, tables_root, extracted)
     with ThreadPoolExecutor(max_workers=len(names)) as pool:
         simulated = dict(zip(names, pool.map(lambda name: simulate(config, name, Path(out)), names)))

@@ -45,8 +45,13 @@ def mim_capacitance(kit_path, w, l, cap_corner="typ", temp=27.0):
     return nominal * (1 + tc1 * delta + tc2 * delta * delta)
 
 
+def _net(name):
+    """Net of a node name; an extraction with wire resistance splits a net into pieces NET__*."""
+    return name.split("__", 1)[0]
+
+
 def _wires(extracted):
-    """Yield (net, net, F) of every wiring capacitor in an extracted netlist."""
+    """Yield (net, net, F) of every wiring capacitor between two nets of an extracted netlist."""
     try:
         text = Path(extracted).read_text()
     except OSError as error:
@@ -61,7 +66,9 @@ def _wires(extracted):
         except (IndexError, ValueError):
             raise ModelError(f"{extracted}: cannot read wiring capacitor '{line}'") from None
         found = True
-        yield words[1], words[2], value
+        first, second = _net(words[1]), _net(words[2])
+        if first != second:
+            yield first, second, value
     if not found:
         raise ModelError(f"{extracted} holds no wiring capacitance")
 

@@ -3,8 +3,11 @@ import argparse
 import math
 import re
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from . import spice
 
 CODES = {0: 8.39, 16: 10.0, 31: 11.51}
 SUPPLIES = (1.08, 1.20, 1.32)
@@ -13,8 +16,13 @@ TRIP_LIMIT_PCT = 1.0
 CORE_FIGURES = ("freq_mhz", "duty_pct", "idd_ua", "sim_us_per_core_s")
 
 TRAILER = "Not a sign-off."
+CONFIG = "signoff/osc32m.toml"
 RUN = re.compile(r"^(?P<head>[^:]+):(?P<figures>.*)$")
 FIGURE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
+
+# What signoff prints in place of the figures of a run that gave none
+FAILED = re.compile(r"^(?P<fault>.*?); see (?P<log>\S+)$")
+NO_FIGURES = "no line 'name = number' was printed"
 
 
 class ReportError(Exception):
@@ -27,6 +35,8 @@ class Run:
     corner: str
     head: str
     figures: dict
+    fault: str = ""
+    log: str = ""
 
     def figure(self, name):
         if name not in self.figures:
@@ -63,8 +73,95 @@ def _figures(text, where):
     return figures
 
 
-def parse(text, bench, source="signoff output", empty=False):
-    """Return the runs of BENCH in the text that 'signoff sim' printed; no run is an error unless EMPTY."""
+def _failed_run(words, head, text):
+    text = text.strip()
+    if match := FAILED.match(text):
+        return Run(words[0], words[1], head, {}, match["fault"], match["log"])
+    if text == NO_FIGURES or "=" not in text:
+        return Run(words[0], words[1], head, {}, text)
+    return None
+
+
+def _deck(bench, config):
+    """Return the deck or command of BENCH as the signoff configuration and its includes name it."""
+    seen, queue = [], [Path(config)]
+    while queue:
+        path = queue.pop(0)
+        if path in seen:
+            continue
+        seen.append(path)
+        try:
+            settings = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            return f"unknown, because {path} cannot be read ({error})"
+        for entry in settings.get("bench", []):
+            if entry.get("name") == bench:
+                return entry.get("deck") or f"command '{entry.get('command')}'"
+        included = settings.get("include", [])
+        queue += [Path(name) for name in ([included] if isinstance(included, str) else included)]
+    return f"unknown, because {config} names no bench {bench}"
+
+
+def _log_paths(run, logs):
+    paths = [Path(run.log)] if run.log else []
+    if logs:
+        # name the folder as signoff does, from the corner and conditions of the run
+        point = run.head.split(maxsplit=1)[1]
+        base = point.removesuffix(" mismatch")
+        folder = Path(logs) / "spec" / run.bench
+        if base != point:
+            paths += sorted(folder.glob(re.sub(r"[^\w.+-]", "_", base) + "_sample_*/run.log"))
+        else:
+            paths.append(folder / re.sub(r"[^\w.+-]", "_", point) / "run.log")
+    return paths
+
+
+def explain(run, logs=None, config=CONFIG):
+    """Return the lines that say why RUN gave no figures, from the first error line of its log."""
+    deck = _deck(run.bench, config)
+    paths = _log_paths(run, logs)
+    found = next((path for path in paths if path.is_file()), None)
+    said = f"signoff says: {run.fault}"
+    if found is None:
+        looked = ", ".join(map(str, paths)) or "nothing, because signoff named no log and no --logs folder was given"
+        return [f"{run.head}: deck {deck} gave no figures, and no log of the run was found (looked for {looked})",
+                f"  {said}"]
+
+    # take the first error line of the log
+    text = found.read_text(errors="replace")
+    cause, number = spice.first_error(text)
+    if cause is None:
+        last = next((line.strip() for line in reversed(text.splitlines()) if line.strip()), "")
+        return [f"{run.head}: deck {deck} gave no figures, and its log holds no ngspice error line",
+                f"  the log ends with: {last}" if last else "  the log is empty", f"  {said}", f"  log: {found}"]
+    lines = [f"{run.head}: deck {deck}: {cause}"]
+
+    # point at the line, which ngspice counts in run.sp and not in the deck
+    if number:
+        written = found.parent / "run.sp"
+        quoted = spice.quote_line(written, number)
+        lines.append(f"  ngspice's line {number} counts the lines of {written} (the deck as signoff wrote it)"
+                     + (f", where it reads: {quoted}" if quoted else ""))
+        if quoted and (place := _line_in(deck, quoted)):
+            lines.append(f"  that is line {place} of {deck}")
+    return lines + [f"  {said}", f"  log: {found}"]
+
+
+def _line_in(deck, wanted):
+    try:
+        lines = Path(deck).read_text(errors="replace").splitlines()
+    except OSError:
+        return None
+    places = [number for number, line in enumerate(lines, 1) if line.strip() == wanted]
+    return places[0] if len(places) == 1 else None
+
+
+def parse(text, bench, source="signoff output", empty=False, logs=None, config=CONFIG):
+    """Return the runs of BENCH in the text that 'signoff sim' printed; no run is an error unless EMPTY.
+
+    A run that gave no figures is an error that quotes its log, found where signoff
+    names it or under LOGS, the folder given to 'signoff sim --out'.
+    """
     runs = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.startswith(TRAILER):
@@ -76,20 +173,28 @@ def parse(text, bench, source="signoff output", empty=False):
             raise ReportError(f"{where}: not a run line: '{line.strip()}'")
         if words[0] != bench:
             raise ReportError(f"{where}: run of bench {words[0]}, expected {bench}")
-        runs.append(Run(words[0], words[1], match["head"].strip(), _figures(match["figures"], where)))
+        head = match["head"].strip()
+        failed = _failed_run(words, head, match["figures"])
+        runs.append(failed or Run(words[0], words[1], head, _figures(match["figures"], where)))
 
+    # explain every run that gave no figures
+    failed = [run for run in runs if not run.figures]
+    if failed:
+        lines = [line for run in failed for line in explain(run, logs, config)]
+        raise ReportError(f"{source}: cannot read {len(failed)} of {len(runs)} runs of {bench}, "
+                          "which gave no figures\n" + "\n".join(lines))
     if not runs and not empty:
         raise ReportError(f"{source} holds no runs of {bench}")
     return runs
 
 
-def read(path, bench):
+def read(path, bench, logs=None, config=CONFIG):
     """Read the runs of BENCH from a file of 'signoff sim' output."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise ReportError(f"cannot read {path}: {error.strerror}") from None
-    return parse(text, bench, str(path))
+    return parse(text, bench, str(path), logs=logs, config=config)
 
 
 def _match(value, choices, tolerance):
@@ -170,11 +275,15 @@ def main(argv=None):
                                      description="Read and check the output of a 'signoff sim' run")
     parser.add_argument("bench", choices=sorted(CHECKS))
     parser.add_argument("path", help="the text that 'signoff sim' printed")
+    parser.add_argument("--logs", help="the folder given to 'signoff sim --out', searched for the log of a run "
+                                       "whose line names none (default: only the logs that the lines name)")
+    parser.add_argument("--config", default=CONFIG,
+                        help="signoff configuration that names the bench's deck (default: %(default)s)")
     args = parser.parse_args(argv)
 
     print(f"reading {args.path}", file=sys.stderr)
     try:
-        runs = read(args.path, args.bench)
+        runs = read(args.path, args.bench, args.logs, args.config)
         print(f"checking {len(runs)} runs of {args.bench}", file=sys.stderr)
         report = CHECKS[args.bench](runs)
     except ReportError as error:

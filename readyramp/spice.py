@@ -26,6 +26,12 @@ MEASURE_FAILURES = [
 ]
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|\bfailed!", re.I)
 
+# Lines that say why ngspice stopped or never started. A numparam message
+# stands on the line after "Netlist line no. N:", so that line counts too.
+CAUSE = re.compile(r"^\s*(error|fatal)\b|\berror:|\bnot found\b|\bfailed to run command\b", re.I)
+NETLIST_LINE = re.compile(r"^\s*Netlist line no\. (\d+):\s*$")
+LINE_NUMBER = re.compile(r"\bline(?: no\.)?\s+(\d+)\b", re.I)
+
 
 class SpiceError(Exception):
     pass
@@ -37,6 +43,32 @@ class Run:
     values: dict
     cpu_seconds: float
     log: str = field(repr=False)
+
+
+def first_error(text):
+    """Return the first error line of an ngspice log and the line number that ngspice gives with it.
+
+    Either is None where the log holds no such line or no number.
+    """
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if not line.strip() or line.lstrip().startswith(("Warning", "Note")):
+            continue
+        numbered = NETLIST_LINE.match(lines[index - 1]) if index else None
+        if NETLIST_LINE.match(line) or not (CAUSE.search(line) or numbered):
+            continue
+        number = LINE_NUMBER.search(line) or numbered
+        return line.strip(), int(number[1]) if number else None
+    return None, None
+
+
+def quote_line(path, number):
+    """Return line NUMBER of the file at PATH, stripped, or None where there is no such line."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError:
+        return None
+    return lines[number - 1].strip() if 0 < number <= len(lines) else None
 
 
 def environment(kit_name=kits.DEFAULT_KIT):
@@ -109,9 +141,16 @@ def execute(folder, deck_name="deck.sp", timeout=TIMEOUT, kit_name=kits.DEFAULT_
     if stopped.is_set():
         raise SpiceError(f"ngspice in {folder} ran past the time-out of {timeout:g} s and was stopped")
     if process.returncode != 0:
+        cause, number = first_error(text)
         errors = [line for line in text.splitlines() if ERROR.search(line)]
-        detail = errors[0] if errors else f"exit status {process.returncode}"
-        raise SpiceError(f"ngspice failed in {folder}: {detail.strip()}")
+        detail = cause or (errors[0].strip() if errors else f"exit status {process.returncode}")
+        if number:
+            # quote the line, because a deck written by run has an .option line after
+            # its title and ngspice's numbers there run one ahead of the caller's deck
+            quoted = quote_line(folder / deck_name, number)
+            detail += (f" (ngspice's line {number} counts the lines of {folder / deck_name}"
+                       + (f", where it reads '{quoted}')" if quoted is not None else ")"))
+        raise SpiceError(f"ngspice failed in {folder}: {detail}")
     return text, usage.ru_utime + usage.ru_stime
 
 

@@ -3,7 +3,8 @@ import hashlib
 import json
 import math
 import os
-from concurrent.futures import ProcessPoolExecutor, as_completed
+import shutil
+from concurrent.futures import ProcessPoolExecutor, as_completed, wait
 from pathlib import Path
 
 import numpy
@@ -196,14 +197,24 @@ def _quantities(raw, kind, corner, widths):
 def build_corner(corner, root=ROOT, grid=GRID):
     """Build the tables of one corner unless the cached ones still match; return (status, core-seconds)."""
     root = Path(root)
-    root.mkdir(parents=True, exist_ok=True)
     path = root / f"{corner['name']}.npz"
     key, checksums = cache_key(corner, grid)
     if path.exists() and _stored_key(path) == key:
         return "reused", 0.0
 
+    # work in a scratch folder that takes the run folder's place only once the table is stored
+    scratch = root / "run" / f".{corner['name']}.scratch"
+    partial = root / f".{corner['name']}.partial.npz"
+    try:
+        return _build_in(corner, grid, key, checksums, scratch, partial, path)
+    except BaseException:
+        shutil.rmtree(scratch, ignore_errors=True)
+        partial.unlink(missing_ok=True)
+        raise
+
+
+def _build_in(corner, grid, key, checksums, folder, partial, path):
     # run every sweep of the corner in one ngspice process
-    folder = root / "run" / corner["name"]
     text = deck(corner, grid)
     sweeps = len(axes(corner, grid)["temp"]) * len(grid["vsb"])
     run = spice.run(text, folder, figures=["sweeps"], kit_name=corner.get("kit", kits.DEFAULT_KIT))
@@ -225,13 +236,15 @@ def build_corner(corner, root=ROOT, grid=GRID):
         "deck_sha256": hashlib.sha256(text.encode()).hexdigest(),
         "cpu_seconds": run.cpu_seconds,
     }
-    partial = root / f".{corner['name']}.partial.npz"
     numpy.savez_compressed(partial, key=numpy.array(key), meta=numpy.array(json.dumps(meta)), **arrays)
     os.replace(partial, path)
 
     # keep the deck and its log, drop the sweep files
     for sweep_file in folder.glob("sweep_*.txt"):
         sweep_file.unlink()
+    kept = folder.parent / corner["name"]
+    shutil.rmtree(kept, ignore_errors=True)
+    folder.rename(kept)
     return "built", run.cpu_seconds
 
 
@@ -241,6 +254,14 @@ def _corner_of(corner):
         return corner
     from . import spec
     return spec.load().corner(corner)
+
+
+def _remove_if_empty(folders):
+    for folder in folders:
+        try:
+            folder.rmdir()
+        except OSError:
+            pass
 
 
 def build(corners, root=ROOT, executor=None, grid=GRID):
@@ -260,6 +281,8 @@ def build(corners, root=ROOT, executor=None, grid=GRID):
 
     statuses = {}
     total = 0.0
+    made = [folder for folder in (Path(root), Path(root) / "run") if not folder.exists()]
+    futures = {}
     try:
         futures = {executor.submit(build_corner, corner, str(root), grid): corner["name"] for corner in corners}
         for future in as_completed(futures):
@@ -269,6 +292,13 @@ def build(corners, root=ROOT, executor=None, grid=GRID):
             total += cpu
             print(f"tables: {len(statuses)}/{planned} corners done, {name} {status}"
                   + (f" in {cpu:.1f} core-s" if status == "built" else ""), flush=True)
+    except BaseException:
+        # let the running corners finish, so that no scratch folder comes back after the clean-up
+        for future in futures:
+            future.cancel()
+        wait(futures)
+        _remove_if_empty(reversed(made))
+        raise
     finally:
         if own:
             executor.shutdown(cancel_futures=True)
@@ -388,7 +418,7 @@ def load(corner, root=ROOT):
         name = str(corner)
     path = Path(root) / f"{name}.npz"
     if not path.exists():
-        raise TableError(f"no device tables for corner '{name}' in {root}; run `ready-ramp tables` first")
+        raise TableError(f"no device tables for corner '{name}' in {root} (`make tables` writes build/tables)")
     try:
         with numpy.load(path) as stored:
             arrays = {key: stored[key] for key in stored.files}
@@ -403,6 +433,6 @@ def load(corner, root=ROOT):
     key, _ = cache_key(corner if isinstance(corner, dict) else stored_corner, meta["grid"])
     if str(arrays.pop("key")) != key:
         raise TableError(f"device tables {path} are out of date with the kit's model files or the deck; "
-                         "run `ready-ramp tables` again")
+                         "run `make tables` again")
     values = {name: arrays.pop(name) for name in AXES}
     return Table(stored_corner, values, arrays, meta)

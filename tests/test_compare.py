@@ -63,3 +63,21 @@ def test_error_just_inside_limit_passes():
 def test_missing_or_unusable_figure_fails(sim, words):
     with pytest.raises(compare.CompareError, match=words):
         compare.errors({"tt": prediction("tt")}, sim)
+
+
+@pytest.mark.parametrize("option, missing, target, writes", [
+    ("--extracted", "extracted/osc_cmc.spice", "make extracted", "build/extracted"),
+    ("--tables", "tables/tt.npz", "make tables", "build/tables"),
+    ("--latch", "latch.json", "make latch", "design/osc_latch.timing.json"),
+])
+def test_missing_input_names_its_make_target(tmp_path, capsys, option, missing, target, writes):
+    from readyramp import cli
+    folder = missing.split("/")[0]
+    print(f"comparing with {option} {tmp_path / folder}, which does not exist")
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["compare", option, str(tmp_path / folder), "--corner", "tt", "--out", str(tmp_path / "out")])
+    assert stop.value.code == 2
+    said = capsys.readouterr().err
+    assert "cannot compare without its inputs" in said
+    assert f"{tmp_path / missing} is missing (`{target}` writes {writes})" in said
+    assert not (tmp_path / "out").exists()

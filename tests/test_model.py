@@ -105,6 +105,17 @@ def test_coupling_takes_one_pair(cases):
     assert model.coupling(cases / "extracted_small.spice", "Q", "VDD") == 0.0
 
 
+def test_wiring_joins_the_pieces_of_each_net(cases):
+    # Q's pieces couple 1.5 + 0.5 fF to RAMP and 0.25 fF to VSS; the 4 fF between two of its own
+    # pieces is no load on Q
+    wires = model.wiring(cases / "extracted_rc_small.spice")
+    assert wires["Q"] == pytest.approx(2.25e-15)
+    assert wires["RAMP"] == pytest.approx(3.5e-15)
+    assert wires["VSS"] == pytest.approx(1.75e-15)
+    assert model.coupling(cases / "extracted_rc_small.spice", "Q", "RAMP") == pytest.approx(2.0e-15)
+    assert model.coupling(cases / "extracted_rc_small.spice", "RAMP", "Q") == pytest.approx(2.0e-15)
+
+
 def test_coupling_of_garbled_netlist_fails(cases):
     with pytest.raises(model.ModelError, match="cannot read wiring capacitor"):
         model.coupling(cases / "extracted_garbled.spice", "RAMP", "Q")

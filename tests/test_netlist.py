@@ -1,7 +1,9 @@
 # Netlist writer
+import shutil
+
 import pytest
 
-from readyramp import design, netlist
+from readyramp import cli, design, netlist
 
 PORTS = {
     "osc_cmc": "VDD VSS VB1 VB2 RST RAMP Q OUT",
@@ -114,3 +116,39 @@ def test_missing_pdk_root_fails(tmp_path, root, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(design.DesignError, match="PDK_ROOT"):
         netlist.write(root / "design/osc32m.json", tmp_path)
+
+
+def _committed(root, tmp_path):
+    folder = tmp_path / "cells"
+    shutil.copytree(root / "cells", folder)
+    return folder
+
+
+def test_committed_netlists_follow_the_design_point(root, monkeypatch):
+    monkeypatch.chdir(root)
+    print("comparing cells/ with the netlists of design/osc32m.json")
+    assert netlist.compare("design/osc32m.json", "cells") == []
+
+
+def test_changed_design_point_without_new_netlists_fails(root, cases, tmp_path):
+    folder = _committed(root, tmp_path)
+    differ = netlist.compare(cases / "design_nm0_wider.json", folder)
+    assert differ == [f"{folder / 'osc_cmc.spice'} differs from the netlist that {cases / 'design_nm0_wider.json'} gives"]
+
+
+def test_missing_and_stale_netlists_fail(root, tmp_path):
+    folder = _committed(root, tmp_path)
+    (folder / "osc_trim.spice").unlink()
+    (folder / "osc_old.spice").write_text("* a cell that the design point no longer has\n")
+    differ = netlist.compare(root / "design/osc32m.json", folder)
+    assert differ == [f"{folder / 'osc_trim.spice'} is missing", f"{folder / 'osc_old.spice'} is no netlist of the design point"]
+
+
+def test_netlist_check_exits_1_on_a_stale_netlist(root, cases, tmp_path):
+    folder = _committed(root, tmp_path)
+    with pytest.raises(SystemExit) as done:
+        cli.main(["netlist", "--check", "--design", str(cases / "design_nm0_wider.json"), "--out", str(folder)])
+    assert done.value.code == 1
+    with pytest.raises(SystemExit) as done:
+        cli.main(["netlist", "--check", "--design", str(root / "design/osc32m.json"), "--out", str(folder)])
+    assert done.value.code == 0

@@ -1,7 +1,12 @@
 # Bench report checks
+import shutil
+
 import pytest
 
-from readyramp import reports
+from readyramp import reports, spice
+
+GARBLED = "deck_unclosed_brace.sp"
+ERROR_LINE = 'Closing "}" not found in line fragment'
 
 
 def trip_report(cases, name):
@@ -92,7 +97,7 @@ def test_core_figure_not_positive_fails(cases, name, figure):
 
 @pytest.mark.parametrize("name, says", [
     ("core_no_cost.txt", "has no figure sim_us_per_core_s"),
-    ("core_failed_run.txt", "cannot read 'the measure t_stop' as name=value"),
+    ("core_failed_run.txt", "cannot read 1 of 1 runs of core, which gave no figures"),
     ("core_mismatch_summary.txt", "cannot read 'freq_mhz=26.468..27.011"),
     ("empty.txt", "holds no runs of core"),
 ])
@@ -107,3 +112,89 @@ def test_command_line_exit_codes(cases, tmp_path, capsys):
     assert reports.main(["trip", str(cases / "trip_past_at_low_supply.txt")]) == 1
     assert reports.main(["core", str(cases / "core_no_cost.txt")]) == 2
     assert reports.main(["core", str(tmp_path / "core.txt")]) == 2
+
+
+def signoff_output(tmp_path, cases, log, deck_sp=None, names_log=True):
+    """Write a signoff sim output folder with one failed trip run at tt; return the printed text and the paths."""
+    out = tmp_path / "out"
+    folder = out / "spec" / "trip" / "tt"
+    folder.mkdir(parents=True)
+    shutil.copy(log, folder / "run.log")
+    if deck_sp:
+        shutil.copy(deck_sp, folder / "run.sp")
+    config = tmp_path / "config.toml"
+    config.write_text(f'[[bench]]\nname = "trip"\ndeck = "{cases / GARBLED}"\n')
+    fault = "ngspice: ERROR: fatal error in ngspice, exit(1)"
+    line = f"trip tt: {fault}; see {folder / 'run.log'}"
+    if not names_log:
+        line = f"trip tt: {reports.NO_FIGURES}"
+    text = tmp_path / "trip.txt"
+    text.write_text(f"{line}\nNot a sign-off. Extracted netlists; runs in {out / 'spec'}\n")
+    return text, out, folder, config
+
+
+@pytest.fixture
+def garbled_run(cases, tmp_path):
+    """Run the garbled deck in ngspice and keep its deck and log, as signoff's run.sp and run.log."""
+    print(f"running {GARBLED} in ngspice")
+    with pytest.raises(spice.SpiceError) as failed:
+        spice.run((cases / GARBLED).read_text(), tmp_path / "ngspice", figures=["va"])
+    return failed.value, tmp_path / "ngspice"
+
+
+def test_garbled_deck_fails_with_ngspice_error(garbled_run):
+    error, folder = garbled_run
+    # the deck's line 6 is line 7 of deck.sp, which holds an .option line after the title
+    assert ERROR_LINE in str(error)
+    assert f"ngspice's line 7 counts the lines of {folder / 'deck.sp'}, where it reads 'i1 0 a {{iload'" in str(error)
+
+
+@pytest.mark.parametrize("names_log", [True, False])
+def test_failed_run_quotes_deck_and_first_error(cases, tmp_path, capsys, garbled_run, names_log):
+    _, ngspice = garbled_run
+    text, out, folder, config = signoff_output(tmp_path, cases, ngspice / "run.log", ngspice / "deck.sp", names_log)
+    logs = [] if names_log else ["--logs", str(out)]
+    assert reports.main(["trip", str(text), "--config", str(config), *logs]) == 2
+    said = capsys.readouterr().err
+    print(said)
+    assert "cannot read 1 of 1 runs of trip, which gave no figures" in said
+    assert f"trip tt: deck {cases / GARBLED}: {ERROR_LINE}" in said
+    assert (f"ngspice's line 7 counts the lines of {folder / 'run.sp'} (the deck as signoff wrote it), "
+            "where it reads: i1 0 a {iload") in said
+    assert f"that is line 6 of {cases / GARBLED}" in said
+    assert f"log: {folder / 'run.log'}" in said
+
+
+def test_failed_run_without_log_says_so(cases, tmp_path, capsys):
+    text, out, folder, config = signoff_output(tmp_path, cases, cases / "run_log_no_error.txt", names_log=False)
+    assert reports.main(["trip", str(text), "--config", str(config)]) == 2
+    said = capsys.readouterr().err
+    assert f"trip tt: deck {cases / GARBLED} gave no figures, and no log of the run was found" in said
+    assert "signoff named no log and no --logs folder was given" in said
+
+    # a --logs folder without the run's folder is named as looked for
+    assert reports.main(["trip", str(text), "--config", str(config), "--logs", str(tmp_path / "other")]) == 2
+    assert f"looked for {tmp_path / 'other' / 'spec' / 'trip' / 'tt' / 'run.log'}" in capsys.readouterr().err
+
+
+def test_failed_run_without_ngspice_quotes_the_shell(cases, tmp_path, capsys):
+    text, out, folder, config = signoff_output(tmp_path, cases, cases / "run_log_no_ngspice.txt")
+    assert reports.main(["trip", str(text), "--config", str(config)]) == 2
+    said = capsys.readouterr().err
+    assert "stdbuf: failed to run command \u2018ngspice\u2019: No such file or directory" in said
+    assert "counts the lines" not in said
+
+
+def test_failed_run_with_log_but_no_error_line(cases, tmp_path, capsys):
+    text, out, folder, config = signoff_output(tmp_path, cases, cases / "run_log_no_error.txt")
+    assert reports.main(["trip", str(text), "--config", str(config)]) == 2
+    said = capsys.readouterr().err
+    assert "gave no figures, and its log holds no ngspice error line" in said
+    assert "the log ends with: Using SPARSE 1.3 as Direct Linear Solver" in said
+
+
+def test_unknown_bench_in_config_is_said(cases, tmp_path, capsys):
+    text, out, folder, config = signoff_output(tmp_path, cases, cases / "run_log_no_ngspice.txt")
+    config.write_text('[[bench]]\nname = "core"\ndeck = "benches/core.sp"\n')
+    assert reports.main(["trip", str(text), "--config", str(config)]) == 2
+    assert f"deck unknown, because {config} names no bench trip" in capsys.readouterr().err

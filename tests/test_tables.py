@@ -186,3 +186,25 @@ def test_command_line_refuses_nokit(cases, tmp_path, capsys):
         cli.main(["tables", "--spec", str(cases / "spec_nokit.toml"), "--out", str(tmp_path)])
     assert stop.value.code == 2
     assert "kit 'nokit'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("earlier", [False, True])
+def test_command_line_without_ngspice_leaves_nothing(cases, tmp_path, capsys, monkeypatch, earlier):
+    from readyramp import cli
+    out = tmp_path / "tables"
+    if earlier:
+        (out / "run" / "tt").mkdir(parents=True)
+        (out / "run" / "tt" / "run.log").write_text("log of an earlier run\n")
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    before = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*"))
+    monkeypatch.setenv("PATH", str(empty))
+    print(f"building tt into {out} with PATH={empty}")
+    with pytest.raises(SystemExit) as stop:
+        # build in a pool of tables' own, and in the one that --jobs makes
+        cli.main(["tables", "--out", str(out), "--corner", "tt", *(["--jobs", "1"] if earlier else [])])
+    assert stop.value.code == 2
+    assert "ngspice is not on PATH" in capsys.readouterr().err
+    assert sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*")) == before
+    if earlier:
+        assert (out / "run" / "tt" / "run.log").read_text() == "log of an earlier run\n"

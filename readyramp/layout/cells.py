@@ -241,20 +241,18 @@ def write(point_path="design/osc32m.json", out="build/gds"):
     point = design.load(point_path)
     facts = kits.kit(point["kit"])
     pcells.register(facts["path"])
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name in DRAWN:
-        build = CELLS[name]
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = draw(layout, build(point))
 
-        # keep only the drawn cell, without the PCell variants it was flattened from
-        for other in [c.cell_index() for c in layout.each_cell() if c.cell_index() != cell.cell_index()]:
-            if layout.is_valid_cell_index(other):
-                layout.delete_cell(other)
-        path = out / f"{name}.gds"
-        layout.write(str(path))
-        written.append(path)
-    return written
+    # draw every cell before any of them replaces the ones in OUT
+    with design.staged(out) as staging:
+        for name in DRAWN:
+            build = CELLS[name]
+            layout = db.Layout()
+            layout.dbu = 0.001
+            cell = draw(layout, build(point))
+
+            # keep only the drawn cell, without the PCell variants it was flattened from
+            for other in [c.cell_index() for c in layout.each_cell() if c.cell_index() != cell.cell_index()]:
+                if layout.is_valid_cell_index(other):
+                    layout.delete_cell(other)
+            layout.write(str(staging / f"{name}.gds"))
+    return [Path(out) / f"{name}.gds" for name in DRAWN]

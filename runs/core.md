@@ -45,6 +45,13 @@ Run on 2026-12-24 with the commands above:
 
 The cost varies between repeats on this machine. The same tt run took 8.1 s to 8.9 s of CPU time in the runs made on 2026-12-24, which is 0.112 to 0.124 us per core-second.
 
+## Wire resistance
+
+Since the sign-off configuration extracts every cell with wire resistance (parasitics "rc"), the
+tt run was repeated with `make core` on 2026-12-24. It gave 29.287 MHz (−0.03 %), 49.543 % and
+19.373 uA. Its cost, 0.073 simulated us per core-second, was measured while seven other ngspice
+runs shared the machine's eight cores, so it is not comparable with the figure above.
+
 ## Time step
 
 Halving the maximum step moves the frequency by −0.010 %, against the limit of 0.05 %. The half-step run was made with:
@@ -90,6 +97,6 @@ The trip and core testbenches are declared as [[bench]] entries in signoff/osc32
 | Sign-off tool | signoff 1.6c, `signoff sim` with the configuration signoff/osc32m.toml |
 | Simulator | ngspice-45, one thread, on an 8-core AMD EPYC virtual machine |
 | Models | ihp-sg13g2 from $PDK_ROOT, each corner's sections as signoff selects them |
-| Netlists | extracted by signoff (Magic, parasitics "c") from the layout that `python3 -m readyramp.cli layout` drew at commit 40ebc90 |
+| Netlists | extracted by signoff (Magic, parasitics "c") from the layout that `python3 -m readyramp.cli layout` drew at commit 40ebc90; the run under Wire resistance with parasitics "rc" |
 | Time step | `.tran 0.05n 1u 0 {maxstep}` with maxstep = 0.05 ns |
 | Raw output | runs/raw/core.txt, core_half_step.txt, core_coarse.txt, core_corners.txt and core_schematic.txt with their run folders, which are not kept in git |

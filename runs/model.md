@@ -33,27 +33,38 @@ each corner, predicts the same figures, and exits with 1 when a figure is more t
 
 ## Results
 
-Run on 2026-12-24 with the commands above, which took 49 s on 8 cores, with the model and
-tables described here (device tables with a width axis, latch timing of 2026-12-24):
+Run on 2026-12-24 with the commands above, with the model and tables described here (device
+tables with a width axis, latch timing of 2026-12-24), on cells extracted with wire resistance
+(parasitics "rc"):
 
 | Corner | Figure | Model | ngspice | Error |
 |---|---|---|---|---|
-| tt | Vgs0 | 0.4118 V | 0.4118 V | −0.01 % |
-| tt | t_cmp | 2.423 ns | 2.462 ns | −1.59 % |
-| tt | Half period | 16.97 ns | 17.07 ns | −0.59 % |
-| tt | Core supply current | 19.05 uA | 19.38 uA | −1.68 % |
-| slow_hot | Vgs0 | 0.4380 V | 0.4381 V | −0.01 % |
-| slow_hot | t_cmp | 2.740 ns | 2.841 ns | −3.57 % |
-| slow_hot | Half period | 18.55 ns | 18.66 ns | −0.59 % |
-| slow_hot | Core supply current | 18.18 uA | 18.76 uA | −3.10 % |
-| fast_cold | Vgs0 | 0.3799 V | 0.3800 V | −0.01 % |
-| fast_cold | t_cmp | 2.222 ns | 2.215 ns | +0.30 % |
-| fast_cold | Half period | 15.43 ns | 15.51 ns | −0.49 % |
-| fast_cold | Core supply current | 21.16 uA | 21.15 uA | +0.04 % |
+| tt | Vgs0 | 0.4118 V | 0.4119 V | −0.02 % |
+| tt | t_cmp | 2.423 ns | 2.470 ns | −1.87 % |
+| tt | Half period | 16.97 ns | 17.07 ns | −0.62 % |
+| tt | Core supply current | 19.05 uA | 19.37 uA | −1.64 % |
+| slow_hot | Vgs0 | 0.4380 V | 0.4381 V | −0.02 % |
+| slow_hot | t_cmp | 2.740 ns | 2.848 ns | −3.77 % |
+| slow_hot | Half period | 18.55 ns | 18.67 ns | −0.62 % |
+| slow_hot | Core supply current | 18.18 uA | 18.76 uA | −3.08 % |
+| fast_cold | Vgs0 | 0.3799 V | 0.3800 V | −0.03 % |
+| fast_cold | t_cmp | 2.222 ns | 2.223 ns | −0.05 % |
+| fast_cold | Half period | 15.43 ns | 15.51 ns | −0.52 % |
+| fast_cold | Core supply current | 21.16 uA | 21.19 uA | −0.18 % |
 
 Every figure is within the 5 % limit at every corner. The goal of 2 % is met by Vgs0 and the
-half period everywhere, and missed by t_cmp at slow_hot (−3.6 %) and by the current at
+half period everywhere, and missed by t_cmp at slow_hot (−3.8 %) and by the current at
 slow_hot (−3.1 %).
+
+With wire resistance, Magic splits each net into pieces, named NET__* apart from the one
+that carries the net's own name, and hangs the wiring capacitors on the pieces. The model
+first read only the capacitors of the pieces named Q, RAMP and OUT, and its t_cmp came out
+29.7 % to 32.2 % short. It now adds every piece's wiring capacitance to its net and drops
+capacitors between two pieces of one net (`tests/test_model.py`, a hand sum over
+tests/cases/extracted_rc_small.spice). The earlier run on cells extracted without wire
+resistance (parasitics "c") gave the same model figures, with ngspice's t_cmp at 2.462 ns,
+2.841 ns and 2.215 ns and its half period at 17.07 ns, 18.66 ns and 15.51 ns, so the wire
+resistance moves the simulated figures by under 0.3 %.
 
 ## How the model got there
 

@@ -51,6 +51,19 @@ The same nine points were run at every corner with `--corner tt,slow_hot,fast_co
 | sf_cap_wcs | 0.43536 V | 0.365 % |
 | fs_cap_bcs | 0.38945 V | 0.453 % |
 
+## Wire resistance
+
+Since the sign-off configuration extracts every cell with wire resistance (parasitics "rc"), the
+nine points at tt were repeated with `make trip` on 2026-12-24. Trip voltage in V:
+
+| Code | 1.08 V | 1.20 V | 1.32 V | Largest deviation from 1.20 V |
+|---|---|---|---|---|
+| 0 | 0.39700 | 0.39537 | 0.39384 | 0.412 % |
+| 16 | 0.41348 | 0.41188 | 0.41037 | 0.388 % |
+| 31 | 0.42753 | 0.42595 | 0.42445 | 0.371 % |
+
+Every trip moved by at most 0.08 mV, and the report reader passes both checks.
+
 ## Ramp rate
 
 Run with `--corner tt --at iramp=0.75n,1.5n,3n --at tstop=200u --at vdd=1.08,1.2,1.32` at code 16. Trip voltage in V:
@@ -116,6 +129,6 @@ The fitted Vth is the square-law intercept between 0.55 V and 0.70 V, not the ki
 | Sign-off tool | signoff 1.6c, `signoff sim` with the configuration signoff/osc32m.toml |
 | Simulator | ngspice-45, one thread |
 | Models | ihp-sg13g2 from $PDK_ROOT, each corner's sections as signoff selects them |
-| Netlists | extracted by signoff (Magic, parasitics "c") from the layout that `python3 -m readyramp.cli layout` drew at commit 40ebc90 |
+| Netlists | extracted by signoff (Magic, parasitics "c") from the layout that `python3 -m readyramp.cli layout` drew at commit 40ebc90; the run under Wire resistance with parasitics "rc" |
 | Time step | `.tran 50n {tstop} 0 50n`, 100 us by default |
 | Raw output | runs/raw/trip.txt, runs/raw/trip_corners.txt and runs/raw/trip_rate.txt, which are not kept in git |
