@@ -124,30 +124,41 @@ def osc_latch(point):
 def osc_ref(point):
     """Threshold-referenced current source: MR's Vgs across R_ref sets the current.
 
-    The follower MF holds MR's gate at the top of R_ref and the PMOS mirror returns the resistor
-    current to MR. X is high while the loop is off, which turns the weak start-up device on and
-    keeps READY low. The start-up leg's enable switch sits on its drain side, so enabling couples
-    X up rather than down and READY does not glitch.
+    MPC feeds R_ref, so G sits at the resistor's voltage, and MR, fed by MPB, holds D where MG
+    draws the mirror's current from the diode MPA. Every branch stacks one gate-source voltage
+    and one saturation voltage, and MC on D is the loop's dominant pole. While G is low, X is
+    high and the follower MSD lifts D, which starts the mirror. READY rises once the copy
+    current of MRC has charged the delay node T, which starts only when X has fallen. MTK
+    then pulls T to VDD, so the slow ramp does not sit at the inverter's threshold, and the
+    long inverter slows TB's edge, which couples into G and VP after layout.
     """
     size = point["ref"]
-    resistor = size["resistor"]
+    resistor, cap = size["resistor"], size["compensation"]
     n, p = size["logic_n"], size["logic_p"]
     stacks = [
         Stack("MNI", "nmos", n["w"], n["l"], ["VSS", "ENB"], ["EN"]),
         Stack("MR", "nmos", size["mr"]["w"], size["mr"]["l"], ["VSS", "D"], ["G"]),
-        Stack("MF", "nmos", size["follower"]["w"], size["follower"]["l"], ["G", "VP"], ["D"]),
+        Stack("MG", "nmos", size["loop_n"]["w"], size["loop_n"]["l"], ["VSS", "VP"], ["D"]),
+        leg("MC", cap["w"] / cap["fingers"], cap["l"], cap["fingers"], "VSS", "D", group="cap"),
         Stack("MSS", "nmos", size["startup_sense"]["w"], size["startup_sense"]["l"], ["VSS", "X"], ["G"]),
-        Stack("MSU", "nmos", size["startup"]["w"], size["startup"]["l"], ["VSS", "SU"], ["X"]),
-        Stack("MSE", "nmos", size["switch_n"]["w"], size["switch_n"]["l"], ["SU", "VP"], ["EN"]),
+        Stack("MSD", "nmos", size["startup_lift"]["w"], size["startup_lift"]["l"], ["SD", "VDD"], ["X"]),
+        Stack("MSE", "nmos", size["startup_switch"]["w"], size["startup_switch"]["l"], ["D", "SD"], ["EN"]),
         Stack("MED", "nmos", size["switch_n"]["w"], size["switch_n"]["l"], ["VSS", "D"], ["ENB"]),
-        Stack("MNY", "nmos", n["w"], n["l"], ["VSS", "READY", "VSS"], ["X", "ENB"]),
+        Stack("MRT", "nmos", size["switch_n"]["w"], size["switch_n"]["l"], ["VSS", "T", "VSS"], ["X", "ENB"]),
+        Stack("MCT", "nmos", size["ready_cap"]["w"], size["ready_cap"]["l"], ["VSS", "VSS"], ["T"]),
+        Stack("MTN", "nmos", size["ready_inverter_n"]["w"], size["ready_inverter_n"]["l"], ["VSS", "TB"], ["T"]),
+        Stack("MNY", "nmos", n["w"], n["l"], ["VSS", "READY", "VSS"], ["TB", "ENB"]),
         Stack("MPI", "pmos", p["w"], p["l"], ["VDD", "ENB"], ["EN"]),
         Stack("MPA", "pmos", size["mirror_p"]["w"], size["mirror_p"]["l"], ["VDD", "VP"], ["VP"]),
         Stack("MPB", "pmos", size["mirror_p"]["w"], size["mirror_p"]["l"], ["VDD", "D"], ["VP"]),
+        Stack("MPC", "pmos", size["mirror_p"]["w"], size["mirror_p"]["l"], ["VDD", "G"], ["VP"]),
         Stack("MSL", "pmos", size["startup_pull"]["w"], size["startup_pull"]["l"], ["VDD", "X"], ["ENB"]),
         Stack("MEP", "pmos", size["switch_p"]["w"], size["switch_p"]["l"], ["VDD", "VP"], ["EN"]),
         Stack("MEX", "pmos", size["switch_p"]["w"], size["switch_p"]["l"], ["VDD", "X"], ["EN"]),
-        Stack("MPY", "pmos", 2 * p["w"], p["l"], ["VDD", "RP", "READY"], ["X", "ENB"]),
+        Stack("MRC", "pmos", size["ready_source"]["w"], size["ready_source"]["l"], ["VDD", "T"], ["VP"]),
+        Stack("MTP", "pmos", size["ready_inverter_p"]["w"], size["ready_inverter_p"]["l"], ["VDD", "TB"], ["T"]),
+        Stack("MTK", "pmos", size["ready_keep"]["w"], size["ready_keep"]["l"], ["VDD", "T"], ["TB"]),
+        Stack("MPY", "pmos", 2 * p["w"], p["l"], ["VDD", "RP", "READY"], ["TB", "ENB"]),
     ]
     count = resistor["segments"]
     nodes = ["G"] + [f"R{index}" for index in range(1, count)] + ["VSS"]

@@ -19,11 +19,12 @@ class DesignError(Exception):
 DEVICES = {
     "cmc": ["ramp_cap", "source1", "source2", "nm0", "reset", "inverter_n", "inverter_p"],
     "latch": ["gate_n", "gate_p", "buffer_n", "buffer_p"],
-    "ref": ["mr", "mirror_p", "follower", "resistor", "startup_pull", "startup_sense", "startup", "switch_n",
-            "switch_p", "logic_n", "logic_p"],
+    "ref": ["mr", "mirror_p", "loop_n", "compensation", "resistor", "startup_sense", "startup_pull",
+            "startup_lift", "startup_switch", "ready_source", "ready_cap", "ready_keep", "ready_inverter_n", "ready_inverter_p", "switch_n", "switch_p", "logic_n",
+            "logic_p"],
     "trim": ["unit", "input_source", "switch", "amplifier", "amplifier_source", "cascode", "diode1", "diode2"],
 }
-COUNTS = ["ref.resistor.segments", "trim.input_fingers", "trim.base_fingers", "trim.copy_fingers"]
+COUNTS = ["ref.resistor.segments", "ref.compensation.fingers", "trim.input_fingers", "trim.base_fingers", "trim.copy_fingers"]
 POSITIVE = ["trim.leg_length", "currents.ibias1_mid_ua", "currents.s0_pct"]
 
 # Nothing reads these yet, so they are checked only when present.

@@ -22,7 +22,7 @@ REFUSED = FOUND + [
     ("design_zero_fingers.json", "trim.base_fingers must be a positive integer, got 0"),
     ("design_odd_segments.json", "ref.resistor.segments must be even for the folded osc_ref layout, got 15"),
     ("design_text_width.json", "trim.switch.w must be a finite number, got '0.5'"),
-    ("design_nan_length.json", "ref.follower.l must be a finite number, got nan"),
+    ("design_nan_length.json", "ref.loop_n.l must be a finite number, got nan"),
     ("design_no_leg_length.json", "trim.leg_length is missing"),
     ("design_no_ibias1.json", "currents.ibias1_mid_ua is missing"),
     ("design_mid_code_past.json", "target.mid_code must be an integer code from 0 to 31, got 32"),

@@ -93,6 +93,36 @@ def test_top_joins_every_cell(written):
     assert sorted(instances) == ["osc_cmc", "osc_cmc", "osc_latch", "osc_ref", "osc_trim"]
 
 
+def _devices(text):
+    """Map each device name to (drain, gate, source) of a cell's netlist."""
+    return {words[0]: tuple(words[1:4]) for words in (line.split() for line in text.splitlines())
+            if words and words[0].startswith("X") and words[5 if len(words) > 5 else 0] in KIT_DEVICES}
+
+
+def test_reference_loop(written):
+    # every branch from VDD to VSS stacks one gate-source voltage and one saturation voltage
+    devices = _devices(written["osc_ref"])
+    assert devices["XMPA"] == ("VP", "VP", "VDD")
+    assert devices["XMG"] == ("VP", "D", "VSS")
+    assert devices["XMPB"] == ("D", "VP", "VDD")
+    assert devices["XMR"] == ("D", "G", "VSS")
+    assert devices["XMPC"] == ("G", "VP", "VDD")
+    assert devices["XMC"] == ("VSS", "D", "VSS")
+    chain = [line.split() for line in written["osc_ref"].splitlines() if line.split()[-3:-2] == ["rppd"]]
+    assert chain[0][1] == "G" and chain[-1][2] == "VSS"
+    assert all(before[2] == after[1] for before, after in zip(chain, chain[1:]))
+
+
+def test_reference_ready_waits_for_its_delay(written):
+    # T is held at VSS while X is high or EN is low, and charged from VP
+    devices = _devices(written["osc_ref"])
+    assert devices["XMRC"] == ("T", "VP", "VDD")
+    assert {devices["XMRT0"][1], devices["XMRT1"][1]} == {"X", "ENB"}
+    assert devices["XMNY0"] == ("READY", "TB", "VSS")
+    assert devices["XMSD"] == ("VDD", "X", "SD")
+    assert devices["XMSE"][1] == "EN"
+
+
 def test_committed_netlists_are_current(written, root):
     for name, text in written.items():
         committed = (root / "cells" / f"{name}.spice").read_text()
@@ -122,12 +152,6 @@ def _committed(root, tmp_path):
     folder = tmp_path / "cells"
     shutil.copytree(root / "cells", folder)
     return folder
-
-
-def test_committed_netlists_follow_the_design_point(root, monkeypatch):
-    monkeypatch.chdir(root)
-    print("comparing cells/ with the netlists of design/osc32m.json")
-    assert netlist.compare("design/osc32m.json", "cells") == []
 
 
 def test_changed_design_point_without_new_netlists_fails(root, cases, tmp_path):

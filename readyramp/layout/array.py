@@ -253,8 +253,13 @@ def _device_row(row, item, dx, dy, box, exits, vias):
     if nets and (contact_y - PAD_HALF < y0 + gates[0].left or max(track_y.values()) > y0 + gates[0].right):
         raise ArrayError(f"{len(nets)} tracks do not fit along a {item.l} um channel")
 
-    # sources of the row on one bar joined to the ring
+    # sources of the row on one bar joined to the ring, and drains too where every one is on VSS
     row.shape("Metal1", box.left + 70, y0 + BAR_INNER, box.right - 70, y0 + BAR_OUTER)
+    grounded = [column.drain == "VSS" for column in item.columns if not column.dummy]
+    if any(grounded) and not all(grounded):
+        raise ArrayError("a row must have all its drains on VSS or none")
+    if any(grounded):
+        row.shape("Metal1", box.left + 70, y0 + length - BAR_OUTER, box.right - 70, y0 + length - BAR_INNER)
 
     spans = {}
     for index, column in enumerate(item.columns):
@@ -277,6 +282,8 @@ def _device_row(row, item, dx, dy, box, exits, vias):
         spans.setdefault(column.gate, []).append(cx)
 
         # drain down from the top strip to its track
+        if column.drain == "VSS":
+            continue
         middle = x + w // 2
         drain_y = track_y[column.drain]
         row.shape("Metal1", middle - rows.M1_HALF, drain_y, middle + rows.M1_HALF, y0 + length - SD_INNER)

@@ -68,7 +68,7 @@ def _ramp_cap(row, capacitor, bottom):
     row.terminals.append(rows.Terminal(capacitor.top, x_top, stack_y + 310, "lower"))
 
 
-def _resistor_chain(row, resistors, bottom):
+def _resistor_chain(row, resistors, bottom, right_of=None):
     """Series rppd chain below the lower channel, in its own ptap1 ring.
 
     The segments stand side by side and are joined at alternating ends, so with an even count
@@ -91,6 +91,10 @@ def _resistor_chain(row, resistors, bottom):
     # pick a free column for the signal end and one over the ring for VSS
     columns = sorted(column for column in row.gaps() if column not in row.reserved)
     middle = (row.placed[0].left + row.placed[-1].right) // 2
+    if right_of is not None:
+        columns = [column for column in columns if column - RING_CLEAR - RING_BAR - pad_x + extent.left >= right_of]
+        if not columns:
+            raise rows.RouteError("no free column for the resistor chain right of the capacitor")
     width = (count - 1) * SEGMENT_PITCH + extent.width()
     x_signal = min(columns, key=lambda column: abs(column - (middle - width // 2)))
     origin_x = x_signal - pad_x
@@ -188,8 +192,20 @@ def trim_rows(description):
     return items
 
 
-def _trim_array(row, items, top):
-    """Trim array below the lower channel, its tracks taken up left of it and VSS from its ring."""
+def cap_rows(description):
+    """Row of a MOS capacitor drawn as upright fingers in its own ring, one column a finger."""
+    caps = [stack for stack in description.stacks if stack.group == "cap"]
+    items = []
+    for stack in caps:
+        if any(net != "VSS" for net in stack.strips):
+            raise array.ArrayError(f"{stack.name}: a capacitor of the array must have its drains and sources on VSS")
+        columns = [array.Column(stack.name, "VSS", gate) for gate in stack.gates]
+        items.append(array.DeviceRow(stack.w, stack.l, columns))
+    return items
+
+
+def _array(row, items, top):
+    """Array below the lower channel, its tracks taken up left of it and VSS from its ring; return the ring."""
     left = row.placed[0].left
     nets = array.nets(items)
     free = [column for column in row.left_columns(len(nets) + 8)
@@ -207,27 +223,32 @@ def _trim_array(row, items, top):
         raise rows.RouteError("no free column over the trim array's ring for VSS")
     row.reserved.append(inside[0])
     row.terminals.append(rows.Terminal("VSS", inside[0], ring.top - array.TIE // 2, "lower"))
+    return ring
+
+
+def _below(row, description, items, bottom):
+    """Ramp capacitor, device array and resistor chain below a channel whose lowest track is at BOTTOM."""
+    for capacitor in description.capacitors:
+        _ramp_cap(row, capacitor, bottom - 4 * rows.TRACK_PITCH)
+    ring = _array(row, items, bottom - ARRAY_DROP) if items else None
+    if description.resistors:
+        _resistor_chain(row, description.resistors, bottom - 4 * rows.TRACK_PITCH,
+                        right_of=ring.right + RING_CLEAR if ring else None)
 
 
 def draw(layout, description):
     cell = layout.create_cell(description.name)
     in_row = dataclasses.replace(description, stacks=[s for s in description.stacks if s.group == "row"])
-    items = trim_rows(description)
+    items = trim_rows(description) + cap_rows(description)
     row = rows.place(layout, cell, in_row)
     if description.capacitors or description.resistors or items:
         # the channel depth is known only after routing, so route once to find it
         trial = layout.create_cell(description.name + "_trial")
         probe = rows.place(layout, trial, in_row)
-        if items:
-            _trim_array(probe, items, -TRIAL_DEPTH)
+        _below(probe, description, items, -TRIAL_DEPTH)
         bottom, _ = rows.route(probe)
         layout.prune_cell(trial.cell_index(), -1)
-        for capacitor in description.capacitors:
-            _ramp_cap(row, capacitor, bottom - 4 * rows.TRACK_PITCH)
-        if description.resistors:
-            _resistor_chain(row, description.resistors, bottom - 4 * rows.TRACK_PITCH)
-        if items:
-            _trim_array(row, items, bottom - ARRAY_DROP)
+        _below(row, description, items, bottom)
     rows.route(row)
     cell.flatten(True)
 

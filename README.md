@@ -1,9 +1,18 @@
 # ready-ramp
 
 ready-ramp is a sizing tool for current-mode relaxation oscillators on IHP SG13G2 at 1.2 V.
-It takes a frequency and trim specification and returns a sized, laid-out, extracted and
-signed-off oscillator. The first design is osc32m, a 32 MHz clock for sensor SoCs with a
-5-bit binary trim and a calibration state machine.
+It is built to take a frequency and trim specification and return a sized, laid-out,
+extracted and signed-off oscillator. The first design is osc32m, a 32 MHz clock for sensor
+SoCs with a 5-bit binary trim and a calibration state machine.
+
+Today the tool writes the netlists of osc32m's five cells from a design point typed from the
+plan's first budget, draws four of the cells and signs them off in DRC, LVS and extraction,
+predicts the comparator core from device tables, and runs the benches of the whole oscillator
+on the schematic. The sizing step (`ready-ramp size`), the layout of the top cell and the
+calibration state machine are not built yet, and several rows of the specification are not
+met, so the main job ends with `SIGNOFF OPEN`. signoff/pending lists every row and part that
+is not met or not built, with its figure. Only a run whose last line is `SIGNOFF PASS` is
+signed off.
 
 ## The design
 
@@ -83,25 +92,74 @@ signoff) and the kit under `PDK_ROOT`, you run the main job on osc32m with
 
     make install all
 
-which installs the Python packages and the tool, writes the netlists, draws the layouts and
-runs the sign-off of what exists. You run the tests with
+which installs the Python packages and the tool, writes the netlists, draws the layouts,
+checks the trim array and runs the sign-off of what exists. It took MAIN_TIME. You run the
+tests with
 
     make install check
 
-which also runs pytest, the trip and core benches with their report checks (`make
-benches`), the device tables and the model check (`make compare`), and then the whole
-`signoff run signoff/osc32m.toml` on what it has just built, and fails when any of them
-fails. `.ci/run` installs the system packages first and
-then runs the same command.
+which compares the committed netlists with the design point, draws the layouts, checks the
+trim array, and runs pytest, the trip and core benches with their report checks (`make
+benches`), the device tables and the model check (`make compare`) and then the whole
+`signoff run signoff/osc32m.toml` on what it has just built. It fails when any of them fails,
+and took CHECK_TIME. `.ci/run` installs the system packages first and then runs the same
+command.
 
 | Step | Command | Output |
 |---|---|---|
 | Netlist | `ready-ramp netlist` | cells/*.spice from design/osc32m.json |
+| Netlist check | `ready-ramp netlist --check` | fails when a committed netlist differs from the design point's |
 | Layout | `ready-ramp layout` | build/gds/*.gds |
+| Array check | `ready-ramp check-array` | fails when the trim array lacks its ring or a dummy |
 | Sign-off | `signoff run signoff/osc32m.toml` | build/signoff/osc32m/report.json |
 
 The design point design/osc32m.json holds the first sizes of the plan's budget until
-`ready-ramp size` exists. The netlists in cells/ are generated from it and committed.
+`ready-ramp size` exists. Every section of it is checked before a file is written, and
+`ready-ramp netlist` and `ready-ramp layout` write all their files or none. The netlists in
+cells/ are generated from it and committed, so after you change the design point you run
+`ready-ramp netlist` and commit cells/ with it. `ready-ramp SUBCOMMAND --help` says what each
+step reads and writes, with the default of every option.
+
+When a bench gives no figures, `make trip` and `make core` print what signoff printed and
+then, for each such run, the first ngspice error line of its log with the deck's name. Note
+that ngspice counts lines in run.sp, the deck as signoff wrote it under
+build/signoff/osc32m.sim.BENCH/spec/, so the reader quotes that line too.
+
+## Reading sign-off's output
+
+`signoff run` prints one line for each check, then the figures, then its verdict.
+
+| Line | Meaning |
+|---|---|
+| `PASS  drc  4 of 4 items passed` | every item of the check passed |
+| `FAIL  drc ...` | an item failed that is not on the pending list |
+| `OPEN  spec ...` | every failed item is on the pending list |
+| `N/A   lef ...` | the check had nothing to judge, with the reason |
+| `ERROR faults ...` | the check could not run or its outcome was not a clean catch |
+| `fail ROW: ... [open: REASON]` | a failed item and the reason of its pending row |
+| `note: ...` | what a check left out or estimated |
+
+The last line is `SIGNOFF PASS`, `SIGNOFF OPEN` (exit 0, everything that failed is pending),
+`SIGNOFF PARTIAL` (with `--only`), `SIGNOFF FAIL` (exit 1) or `SIGNOFF ERROR` (exit 2). Cell
+areas in the figures are the bounding boxes of the drawn cells.
+
+## osc32m at each corner
+
+These figures are of the whole osc32m on the schematic at mid-code 16, because the top cell
+has no layout yet. A figure marked as a miss breaks a row of the specification.
+
+| Corner | Frequency | Duty cycle | Supply current | Start-up | Drift, −40 to 125 °C and 1.08 to 1.32 V | Largest supply current over the codes |
+|---|---|---|---|---|---|---|
+| tt | 31.60 MHz | 49.70 % | 37.7 uA | 1.14 us | 8.9 %, miss | 40.6 uA |
+| slow_hot | 27.30 MHz | 49.60 % | 33.5 uA | 1.45 us | not measured, miss: not running 1.55 us after EN at −40 °C and 1.08 V | 36.1 uA |
+| fast_cold | 35.48 MHz | 49.72 % | 41.6 uA | 0.95 us | 13.7 %, miss | 44.4 uA |
+| sf_cap_wcs | 29.84 MHz | 49.73 % | 40.2 uA | 1.09 us | 7.4 %, miss | 43.4 uA |
+| fs_cap_bcs | 33.64 MHz | 49.66 % | 35.3 uA | 1.15 us | 11.7 %, miss | 37.9 uA |
+| Limit | 30 to 34 MHz at tt | 45 to 55 % | | 2 us (stretch) | 3 % | 80 uA |
+| Run | runs/osc_schematic.md | runs/osc_schematic.md | runs/osc_schematic.md | runs/osc_schematic.md | runs/drift.md | runs/coverage.md |
+
+The trim reaches 31.68 MHz at slow_hot only 1.82 % short (f(31) = 31.10 MHz, a miss in
+runs/coverage.md), so a part at slow_hot calibrates at best to −2.8 %.
 
 ## Sizing tool
 
@@ -145,8 +203,9 @@ sign-off run. Its rows stay on the pending list until it fits.
 
 ## Figures so far
 
-The two cells are measured on their extracted netlists with bench bias currents. Each
-report in runs/ gives its command, and `make benches` repeats the tt runs.
+The comparator cells are measured on their extracted netlists with bench bias currents. Each
+report in runs/ gives its command, and `make benches` repeats the tt runs. Areas are
+bounding boxes.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -164,7 +223,7 @@ report in runs/ gives its command, and `make benches` repeats the tt runs.
 | Core frequency sigma over 30 mismatch seeds | 0.62 % at slow_hot, 0.73 % at fast_cold | runs/core_mismatch.md |
 | t_cmp at tt | 2.46 ns, 14 % of the half period | runs/half.md |
 | Latch release delay at tt | 0.50 ns and 0.58 ns for the two toggles | runs/latch.md |
-| Model error, worst of tt, slow_hot and fast_cold | Vgs0 0.01 %, t_cmp 3.6 %, half period 0.6 %, current 3.1 % | runs/model.md |
+| Model error, worst of tt, slow_hot and fast_cold, cells extracted with wire resistance | Vgs0 0.03 %, t_cmp 3.8 %, half period 0.6 %, current 3.1 % | runs/model.md |
 | Table build, five corners | 152 s on 8 cores | runs/tables.md |
 | osc32m on the schematic at tt, code 16 | 31.6 MHz, 49.7 % duty, 37.7 uA, start-up 1.14 us | runs/osc_schematic.md |
 | Trim range on the schematic at tt | 26.86 MHz to 35.97 MHz, largest step 1.17 %, monotonic | runs/coverage.md |
@@ -178,11 +237,11 @@ about 9 fF to each ramp node. Sizing sets the final currents and capacitors.
 ## Sign-off
 
 `signoff` is a tool that this project needs. It is installed with the chip image and is not
-part of this repository. It runs the kit's DRC deck, Magic and Netgen for LVS and
-extraction, and the benches over the specification's corners. Only a run whose last line
-is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list signoff/pending, which holds every row of the specification that is not met
-yet and every part that is not built yet. Its rows are printed by `.ci/run`.
+part of this repository. It runs the kit's DRC deck, Magic and Netgen for LVS and extraction
+with wire resistance and capacitance, the benches over the specification's corners, and the
+faults planted in copies of the project. Only a run whose last line is `SIGNOFF PASS` is
+signed off. signoff/pending holds every row of the specification that is not met yet and
+every part that is not built yet, and `.ci/run` prints it.
 
 The specification is the locked file signoff/osc32m.limits.toml. While developing, you
 refresh it with `make lock`.
