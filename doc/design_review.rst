@@ -59,7 +59,7 @@ First review
        the density offset that nulls the slope makes the frequency follow the MOS corner.
      - MR is a scaled copy of NM0 with the same 1 um length at the same current density in
        the design point (``cells/osc_ref.spice``), and the reference bench shows MR's gate at
-       0.413 V against NM0's trip of 0.412 V at tt (``runs/ref_schematic.md``,
+       0.426 V on the extracted cell against NM0's trip of 0.412 V at tt (``runs/ref.md``,
        ``runs/trip.md``). The drift bench on the schematic gives 7.4 % to 13.7 % against 3 %,
        worst at 125 °C and 1.08 V (``runs/drift.md``), with the comparator delay at 17.6 % of
        the half period (``miss:delay_share``). The tool's choice of density is not built yet.
@@ -94,10 +94,10 @@ First review
      - osc_latch holds both reset lines high and CLK low while EN or READY is low, and
        holds B low so that half 1 starts first (``cells/osc_latch.spice``). The core bench
        starts the extracted halves and latch from EN (``runs/core.md``). osc_ref raises READY
-       only after its current is up: a first draft let READY rise to 0.46 V for a few
-       nanoseconds at EN's rise, because the start-up device coupled its sense node down, and
-       the start-up switch was moved to fix it (``runs/ref_schematic.md``, at most 2.3 mV on
-       the schematic and 1.9 mV extracted). The osc bench stops and restarts with EN on the
+       only after a delay that its own current charges once its start-up has released, with
+       the current within 0.94 % of its final value at every corner, at 45 points of
+       temperature and supply and at eight crossings, and READY stays under 1.9 mV at EN's
+       rise (``runs/ref.md``, row ref_ready). The osc bench stops and restarts with EN on the
        schematic (``runs/osc_schematic.md``).
      - partly shown
    * - R11
@@ -162,6 +162,84 @@ arithmetic and two small models, without simulation. Each is open until its part
      - The trim bench steps every code in one transient (``benches/trim.sp``), the drift bench
        runs each temperature with its own start-up, and each bench's cost stands in its run
        report. mirror_cut_spacing runs the DRC deck again in every sign-off run.
+     - open
+
+Bias reference, B1 to B6
+------------------------
+
+The first reference stacked a follower's drain-source voltage on top of MR's gate-source
+voltage and the PMOS diode's source-gate voltage, and at ss, res wcs, −40 °C and 1.08 V that
+stack did not fit, so the reference locked in its start-up state. It was redrawn with the
+loop closed through a second NMOS (MG, gate on MR's drain D, drain on the mirror's gate VP), a
+dominant-pole MOS capacitor on D, a follower that lifts D at start-up, and READY delayed by a
+capacitor charged from a copy of the reference current. Before it was drawn, the proposed
+schematic was reviewed by simulation at every corner and at 90 crossings of process, resistor
+corner, temperature and supply, against a model of the trim mirror's load on VP. The findings
+below were checked against the schematic, and the design was changed for each of the first two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 8
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix and the run that shows it
+     - State
+   * - B1
+     - READY rose with the current 3.7 % low at ss, res bcs, 125 °C and 1.08 V (2.8 % to
+       4.3 % over 12 mismatch seeds), because the start-up handed over at half the final
+       current and D then slewed on its capacitor while the READY timer ran.
+     - medium
+     - MG widened to 1/4 (B2), and the timer slowed: MRC 0.3/4 charges a 10/2.5 MOS capacitor,
+       and a 1/2 inverter with a 0.3/2 keeper follows it. On the extracted cell the current is
+       within 0.94 % of its final value when READY rises at every corner, at −40, 27 and
+       125 °C and 1.08, 1.20 and 1.32 V, and at the eight crossings of
+       signoff/characterise.toml, and within 0.04 % at ss, res bcs, 125 °C and 1.08 V
+       (``runs/ref.md``). The row ref_ready holds it under 3 % at every corner in sign-off.
+     - fixed
+   * - B2
+     - MG (0.5/4) sat 3 mV into triode and MPB kept only 73 mV at ss, res bcs, 125 °C and
+       1.08 V.
+     - medium
+     - MG 1/4 and the loop capacitor MC scaled to 34/10 to keep the dominant pole. With these
+       sizes the review's schematic probe gave MG +99 mV, MPB +230 mV and MR +127 mV at that
+       crossing and a phase margin of 61° to 84° at the crossings it tried. The project's own
+       runs show the reference settling after a supply step without ringing at every corner
+       and crossing, and one DC operating point from either rail (rows ref_dc and ref_ready,
+       ``runs/ref.md``).
+     - fixed
+   * - B3
+     - The loop's phase margin falls with capacitance on VP: 62° with the trim's gates alone,
+       52° with 0.2 pF more and 34° with 1 pF at ss, res wcs, −40 °C and 1.32 V.
+     - medium
+     - VP carries the trim's gates and its own wiring only, and no capacitor is ever placed on
+       it. The top cell's extraction must show no more than 0.2 pF on VP beyond the trim's
+       gates (``unbuilt:spec:area`` carries the top layout).
+     - open
+   * - B4
+     - With EN high while VDD ramps up, READY rose at 0.29 V to 1.01 V of supply with the
+       current far from its final value.
+     - medium
+     - EN must stay low until VDD has reached 1.08 V, as a power-on reset gives it. The README
+       states this in the port table of osc32m.
+     - a rule of use
+   * - B5
+     - The start-up pull-up MSL keeps sourcing into MSS once X is low, 0.73 uA at ss, 125 °C
+       and 1.08 V and up to 2.27 uA at ff, −40 °C and 1.32 V.
+     - low
+     - Kept, because a weaker pull-up hands over earlier (B1) and switching it off with READY
+       would leave a collapsed reference to restart only through EN. The current is part of
+       osc_ref's supply current in ``runs/ref.md`` and of the oscillator's idd.
+     - accepted
+   * - B6
+     - The positive local loop VP, MPB, D, MG is weaker than the main loop by gm(MR)·R, which
+       is only 2.6 at ff, res bcs and 125 °C, so a mismatch ε between MPB and MPC moves the
+       current by up to 0.62·ε.
+     - low
+     - The description in ``runs/ref.md`` gives the ratio as measured. Mismatch of the
+       reference is part of the untrimmed spread that the next sizing step brings under
+       0.7 %.
      - open
 
 Cases after the first landing

@@ -28,7 +28,7 @@ is Ibias1/(2·C·Vgs0).
 |---|---|---|
 | `osc_cmc` | One comparator half: Ibias1 and Ibias2 PMOS sources, ramp cap_cmim, reset switch, NM0, output inverter | drawn, DRC, LVS and extraction pass |
 | `osc_latch` | NOR SR latch with enable gating and the CLK buffer | drawn, DRC, LVS and extraction pass |
-| `osc_ref` | Threshold-referenced bias current source with start-up, enable and READY | drawn, DRC, LVS and extraction pass |
+| `osc_ref` | MR's gate-source voltage across R_ref, a loop closed through MG with one gate-source voltage and one saturation voltage a branch, start-up, enable and a delayed READY | drawn, DRC, LVS and extraction pass |
 | `osc_trim` | Regulated-cascode mirror with the 5-bit trim array | drawn, DRC, LVS and extraction pass |
 | `osc32m` | Top cell | schematic only |
 
@@ -45,7 +45,8 @@ is Ibias1/(2·C·Vgs0).
 | osc_latch | RST1, RST2 | Reset lines of the two halves, both high while stopped |
 | osc_latch | CLK | Clock output, low while stopped |
 | osc_ref | VP | Gate voltage of the reference's PMOS mirror, from which the trim takes its currents |
-| osc_ref | READY | High once the reference current is up, low while EN is low |
+| osc_ref | EN | High enables the reference; it must stay low until VDD has reached 1.08 V |
+| osc_ref | READY | High once the reference current has settled, low while EN is low |
 | osc_trim | TRIM0 to TRIM4 | Trim code, TRIM4 the MSB; a higher code gives a higher frequency |
 | osc_trim | VB1, VB2 | Gate voltages of the Ibias1 and Ibias2 sources, from PMOS diodes |
 
@@ -192,8 +193,9 @@ yet, so its benches run on the schematic.
 | trip | Trip voltage of one half on a slow ramp (design review R1) | `make trip` |
 | core | Two halves and the latch with bench currents: frequency, duty, current, simulation cost | `make core` |
 | half, latch | One half's comparator delay and the latch's delays and charge, for the model | `make compare` |
-| ref | Start-up, current, enable and READY of osc_ref | `signoff sim signoff/osc32m.toml ref` |
-| osc | osc32m at mid-code: frequency, duty, current, start-up, stop and restart | every sign-off run |
+| ref | Start-up, current, supply step, enable and READY of osc_ref, extracted | every sign-off run (row ref_ready) |
+| ref_op | osc_ref's DC operating point started from either rail | every sign-off run (row ref_dc) |
+| osc | osc32m at mid-code: frequency, duty, current, start-up, stop and restart, also at two crossings | every sign-off run |
 | drift | osc32m at mid-code over −40, 27 and 125 °C and 1.08 to 1.32 V | every sign-off run |
 | trim | osc32m over all 32 codes, each held 1 us or 2 us | `signoff sim signoff/characterise.toml trim` |
 
@@ -211,9 +213,12 @@ bounding boxes.
 |---|---|---|
 | osc_cmc area | 426 um² | `signoff run signoff/osc32m.toml` |
 | osc_latch area | 376 um² | `signoff run signoff/osc32m.toml` |
-| osc_ref area | 1729 um² | `signoff run signoff/osc32m.toml` |
+| osc_ref area | 2985 um² | `signoff run signoff/osc32m.toml` |
 | osc_trim area | 3528 um² | `signoff run signoff/osc32m.toml` |
-| Reference current into a trim-like load, over the five corners | 2.33 uA to 2.75 uA, extracted | runs/ref_schematic.md |
+| Reference current into a trim-like load, over the five corners at 27 °C and 1.20 V | 2.37 uA to 2.82 uA, extracted | runs/ref.md |
+| Reference current from 1.08 V to 1.32 V | within 0.15 % at every corner and temperature | runs/ref.md |
+| Reference current sigma over 30 mismatch seeds | 2.13 % at slow_hot, 2.42 % at fast_cold, a miss | runs/ref.md |
+| READY after EN, and the current then against its final value | 0.52 us to 0.98 us, within 0.94 % at every corner, temperature, supply and crossing | runs/ref.md |
 | Trip voltage at code 16, tt, 1.20 V | 0.412 V | runs/trip.md |
 | Largest supply deviation of the trip, 1.08 V to 1.32 V | 0.41 % at tt, 0.45 % over the corners | runs/trip.md |
 | Core frequency at mid-code currents, tt | 29.3 MHz | runs/core.md |
