@@ -48,11 +48,12 @@ First review
    * - R4
      - The trim range did not reach slow_hot while Ibias2 followed the code.
      - Ibias2 comes from an untrimmed copy of the base current in osc_trim
-       (``cells/osc_trim.spice``, the copy leg NMC feeding VB2). On the schematic the trim
-       reaches f(31) = 34.11 MHz at sf_cap_wcs and f(0) = 30.34 MHz and 28.74 MHz at
-       fast_cold and fs_cap_bcs, but only 31.10 MHz at slow_hot, 1.82 % short
-       (``runs/coverage.md``, ``miss:coverage_slow_hot``). The tool's coverage check is not
-       built yet.
+       (``cells/osc_trim.spice``, the copy leg NMC feeding VB2). With the redrawn reference the
+       osc bench on the schematic gives f(31) = 32.14 MHz at slow_hot and 34.71 MHz at
+       sf_cap_wcs, and f(0) = 30.60 MHz at fast_cold and 29.22 MHz at fs_cap_bcs, so every bound
+       holds without mismatch (``runs/osc_schematic.md``, ``runs/ref.md``). Three sigma of the
+       untrimmed spread breaks it (``miss:untrimmed_mismatch``), and the tool's coverage check
+       is not built yet.
      - open
    * - R5
      - Threshold and temperature terms cancel only when MR is a scaled copy of NM0, and
@@ -68,11 +69,14 @@ First review
      - Mismatch at the MSB step breaks the calibration.
      - ``ready-ramp trim-unit`` sizes the unit from the kit's mismatch parameters and the
        tables' gm/ID (``runs/trim_unit.md``, ``tests/test_mismatch.py`` against a hand
-       calculation). At 50 nA no unit up to 8 um long met 0.1 LSB (0.141 LSB at fast_cold), so
-       the tables were extended to 32 um, where 0.5 um by 32 um units meet it at every corner
-       (0.095 LSB at fast_cold), with the wide legs at 8 um. The trim array is not drawn yet and the mismatch run over 30
-       seeds is not made yet (``osc32m:spec:cal_mc``).
-     - partly shown
+       calculation): 0.5 um by 32 um units meet 0.1 LSB at every corner (0.095 LSB at
+       fast_cold). They stand in common-centroid order with two dummies at each end and dummy
+       stripes above and below, in a closed ptap1 ring, which ``ready-ramp check-array`` checks
+       and two sign-off faults test (``tests/test_rules.py``). Over 30 seeds the MSB step
+       spreads by 0.068 LSB at tt, 0.058 LSB at slow_hot and 0.078 LSB at fast_cold in the mirror
+       testbench, and by 0.078 LSB at tt in the trim testbench, where every sample is monotonic
+       with its largest step at most 1.184 % (``runs/trim_mc.md``).
+     - shown on the schematic
    * - R7
      - The last step of the calibration and its counting budget had no margin.
      - The state machine is not built yet (``unbuilt:cal:rtl``).

@@ -149,18 +149,19 @@ areas in the figures are the bounding boxes of the drawn cells.
 These figures are of the whole osc32m on the schematic at mid-code 16, because the top cell
 has no layout yet. A figure marked as a miss breaks a row of the specification.
 
-| Corner | Frequency | Duty cycle | Supply current | Start-up | Drift, −40 to 125 °C and 1.08 to 1.32 V | Largest supply current over the codes |
+| Corner | Frequency | Duty cycle | Supply current | Start-up | Drift, −40 to 125 °C and 1.08 to 1.32 V | Frequency and supply current at code 31 |
 |---|---|---|---|---|---|---|
-| tt | 31.60 MHz | 49.70 % | 37.7 uA | 1.14 us | 8.9 %, miss | 40.6 uA |
-| slow_hot | 27.30 MHz | 49.60 % | 33.5 uA | 1.45 us | not measured, miss: not running 1.55 us after EN at −40 °C and 1.08 V | 36.1 uA |
-| fast_cold | 35.48 MHz | 49.72 % | 41.6 uA | 0.95 us | 13.7 %, miss | 44.4 uA |
-| sf_cap_wcs | 29.84 MHz | 49.73 % | 40.2 uA | 1.09 us | 7.4 %, miss | 43.4 uA |
-| fs_cap_bcs | 33.64 MHz | 49.66 % | 35.3 uA | 1.15 us | 11.7 %, miss | 37.9 uA |
+| tt | 32.15 MHz | 49.69 % | 41.1 uA | 1.14 us | DRIFT_TT | 36.58 MHz, 44.1 uA |
+| slow_hot | 28.24 MHz | 49.58 % | 37.7 uA | 1.49 us | DRIFT_SH | 32.14 MHz, 40.4 uA |
+| fast_cold | 35.80 MHz | 49.77 % | 44.8 uA | 0.96 us | DRIFT_FC | 40.57 MHz, 47.8 uA |
+| sf_cap_wcs | 30.38 MHz | 49.73 % | 44.1 uA | 1.12 us | DRIFT_SF | 34.71 MHz, 47.3 uA |
+| fs_cap_bcs | 34.18 MHz | 49.66 % | 38.3 uA | 1.15 us | DRIFT_FS | 38.74 MHz, 41.1 uA |
 | Limit | 30 to 34 MHz at tt | 45 to 55 % | | 2 us (stretch) | 3 % | 80 uA |
-| Run | runs/osc_schematic.md | runs/osc_schematic.md | runs/osc_schematic.md | runs/osc_schematic.md | runs/drift.md | runs/coverage.md |
+| Run | runs/osc_schematic.md | runs/osc_schematic.md | runs/osc_schematic.md | runs/osc_schematic.md | runs/drift.md | runs/osc_schematic.md |
 
-The trim reaches 31.68 MHz at slow_hot only 1.82 % short (f(31) = 31.10 MHz, a miss in
-runs/coverage.md), so a part at slow_hot calibrates at best to −2.8 %.
+osc32m also starts at the two crossings that the rows startup_slow_cold and startup_fast_hot
+hold: in 1.07 us at ss, res wcs, −40 °C and 1.08 V, and in 1.40 us at ff, res bcs, 125 °C and
+1.08 V (runs/ref.md).
 
 ## Sizing tool
 

@@ -63,6 +63,25 @@ Start-up meets the stretch limit of 2 us at every corner, with 0.55 us of margin
 
 The standby current is not a steady figure. While EN is low, VP is pulled to VDD, but nothing pulls NG down, so the gate discharges only through its own diode and the mirror keeps drawing current. In the same probe the supply current was 11 uA 20 ns after EN fell, 3.6 uA after 270 ns, 0.51 uA after 1 us and 0.02 uA after 3.3 us.
 
+## With the redrawn reference
+
+osc_ref was redrawn (*Bias reference*), and the testbench was run again on the schematic
+netlists of commit 83d6a72 with `--at code=16,31` at the five corners:
+
+| Corner | Frequency | Duty cycle | Supply current | Start-up | Frequency at code 31 | Supply current at code 31 | Standby current |
+|---|---|---|---|---|---|---|---|
+| tt | 32.146 MHz | 49.69 % | 41.14 uA | 1.135 us | 36.576 MHz | 44.14 uA | 2.98 uA |
+| slow_hot | 28.241 MHz | 49.58 % | 37.72 uA | 1.495 us | 32.137 MHz | 40.39 uA | 0.12 uA |
+| fast_cold | 35.802 MHz | 49.77 % | 44.83 uA | 0.961 us | 40.567 MHz | 47.82 uA | 3.95 uA |
+| sf_cap_wcs | 30.382 MHz | 49.73 % | 44.06 uA | 1.119 us | 34.714 MHz | 47.34 uA | 4.04 uA |
+| fs_cap_bcs | 34.184 MHz | 49.66 % | 38.35 uA | 1.151 us | 38.740 MHz | 41.06 uA | 1.82 uA |
+
+freq_mid (32.146 MHz at tt) and duty are met, and the supply current at code 31, the code
+that draws the most, stays under 48 uA against 80 uA. The frequencies rose by 0.9 % to 3.4 %,
+because the new reference gives a little more current. osc_ref itself draws about 1.5 uA more
+than before (*Bias reference*). The standby current still decays from the trim mirror's gate
+(`miss:trim_off`), and the start-up is still set by that gate's slow charge.
+
 ## Time step
 
 Halving the maximum step to 0.025 ns moves the frequency by −0.016 % at tt, against the limit of 0.05 %.

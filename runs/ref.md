@@ -169,8 +169,10 @@ and MR must be sized for matching (`miss:untrimmed_mismatch`).
 
 The rows startup_slow_cold and startup_fast_hot run the osc testbench at the two crossings
 with the whole osc32m on the schematic. At ss, res wcs, −40 °C and 1.08 V, where the first
-reference never started, osc32m now starts in 1.15 us and runs at 31.06 MHz (a `signoff sim`
-run of the osc testbench with `--corner slow_hot --at temp=-40` at commit 83d6a72).
+reference never started, osc32m now starts in 1.07 us and runs at 31.25 MHz, and at ff, res
+bcs, 125 °C and 1.08 V it starts in 1.40 us and runs at 29.64 MHz (`signoff sim` runs of the osc
+testbench with `--corner slow_hot --at temp=-40` and `--corner fast_cold --at temp=125 --at
+vdd=1.08` at commit 83d6a72).
 
 ## Configuration
 
