@@ -151,11 +151,11 @@ has no layout yet. A figure marked as a miss breaks a row of the specification.
 
 | Corner | Frequency | Duty cycle | Supply current | Start-up | Drift, −40 to 125 °C and 1.08 to 1.32 V | Frequency and supply current at code 31 |
 |---|---|---|---|---|---|---|
-| tt | 32.15 MHz | 49.69 % | 41.1 uA | 1.14 us | DRIFT_TT | 36.58 MHz, 44.1 uA |
-| slow_hot | 28.24 MHz | 49.58 % | 37.7 uA | 1.49 us | DRIFT_SH | 32.14 MHz, 40.4 uA |
-| fast_cold | 35.80 MHz | 49.77 % | 44.8 uA | 0.96 us | DRIFT_FC | 40.57 MHz, 47.8 uA |
-| sf_cap_wcs | 30.38 MHz | 49.73 % | 44.1 uA | 1.12 us | DRIFT_SF | 34.71 MHz, 47.3 uA |
-| fs_cap_bcs | 34.18 MHz | 49.66 % | 38.3 uA | 1.15 us | DRIFT_FS | 38.74 MHz, 41.1 uA |
+| tt | 32.15 MHz | 49.69 % | 41.1 uA | 1.14 us | 9.0 %, miss | 36.58 MHz, 44.1 uA |
+| slow_hot | 28.24 MHz | 49.58 % | 37.7 uA | 1.49 us | 7.0 %, miss | 32.14 MHz, 40.4 uA |
+| fast_cold | 35.80 MHz | 49.77 % | 44.8 uA | 0.96 us | 13.9 %, miss | 40.57 MHz, 47.8 uA |
+| sf_cap_wcs | 30.38 MHz | 49.73 % | 44.1 uA | 1.12 us | 7.2 %, miss | 34.71 MHz, 47.3 uA |
+| fs_cap_bcs | 34.18 MHz | 49.66 % | 38.3 uA | 1.15 us | 11.6 %, miss | 38.74 MHz, 41.1 uA |
 | Limit | 30 to 34 MHz at tt | 45 to 55 % | | 2 us (stretch) | 3 % | 80 uA |
 | Run | runs/osc_schematic.md | runs/osc_schematic.md | runs/osc_schematic.md | runs/osc_schematic.md | runs/drift.md | runs/osc_schematic.md |
 
@@ -234,7 +234,7 @@ bounding boxes.
 | osc32m on the schematic at tt, code 16 | 31.6 MHz, 49.7 % duty, 37.7 uA, start-up 1.14 us | runs/osc_schematic.md |
 | Trim range on the schematic at tt | 26.86 MHz to 35.97 MHz, largest step 1.17 %, monotonic | runs/coverage.md |
 | f(31) at slow_hot on the schematic | 31.10 MHz, 1.82 % short of 31.68 MHz | runs/coverage.md |
-| Drift on the schematic | 7.4 % to 13.7 % over the corners, against 3 % | runs/drift.md |
+| Drift on the schematic | 7.0 % to 13.9 % over the corners, against 3 % | runs/drift.md |
 | Trim unit, 0.5 um by 32 um | MSB step spread 0.095 LSB at fast_cold, the worst corner, against 0.1 LSB | runs/trim_unit.md |
 
 The core runs below the 30 MHz to 34 MHz window at the first sizes, because extraction adds

@@ -48,3 +48,35 @@ by −1.3 % and +0.8 % at 27 °C.
 
 At slow_hot the first window at −40 °C and 1.08 V opened before the oscillator was running. A
 run with more start-up time is needed to tell how late it starts there, and whether it starts.
+
+## With the redrawn reference
+
+osc_ref was redrawn (*Bias reference*), so that the oscillator starts at −40 °C and 1.08 V at
+slow_hot too. The same command on the schematic netlists of commit 83d6a72 gave, on 2026-12-24:
+
+| Corner | f(27 °C, 1.20 V) | Drift | Worst point |
+|---|---|---|---|
+| tt | 32.15 MHz | 8.97 % | 125 °C, 1.08 V |
+| slow_hot | 30.26 MHz | 7.04 % | 125 °C, 1.08 V |
+| fast_cold | 34.32 MHz | 13.93 % | 125 °C, 1.08 V |
+| sf_cap_wcs | 30.39 MHz | 7.18 % | 125 °C, 1.08 V |
+| fs_cap_bcs | 34.17 MHz | 11.59 % | 125 °C, 1.08 V |
+
+Frequencies in MHz:
+
+| Corner | −40 °C, 1.08 V | −40 °C, 1.32 V | 27 °C, 1.08 V | 27 °C, 1.32 V | 125 °C, 1.08 V | 125 °C, 1.32 V |
+|---|---|---|---|---|---|---|
+| tt | 33.15 | 33.57 | 31.92 | 32.31 | 29.27 | 29.64 |
+| slow_hot | 31.25 | 31.65 | 29.99 | 30.44 | 28.13 | 28.56 |
+| fast_cold | 35.48 | 35.84 | 34.10 | 34.40 | 29.54 | 29.86 |
+| sf_cap_wcs | 31.29 | 31.68 | 30.20 | 30.50 | 28.20 | 28.51 |
+| fs_cap_bcs | 35.28 | 35.77 | 33.92 | 34.35 | 30.21 | 30.63 |
+
+The reference no longer moves with the supply (at most 0.15 %), yet the frequency still moves by
+−0.6 % to −0.9 % from 1.20 V to 1.08 V at 27 °C, so the supply term lies in the trim mirror and the core.
+The temperature term is unchanged: from 27 °C to 125 °C at 1.20 V the frequency falls by 5.9 % to 13.1 %,
+because the reference current falls with MR's gate-source voltage and the trim mirror loses
+gain when its legs leave saturation. The mirror testbench at 125 °C (`signoff sim
+signoff/characterise.toml mirror --schematic --corner tt,fast_cold --at temp=125`) puts S1 at
+0.153 V at tt and 0.111 V at fast_cold, and the gain from the reference current to Ibias1 then
+falls by 5.0 % and 12.4 % from its value at 27 °C.
