@@ -94,7 +94,8 @@ signoff) and the kit under `PDK_ROOT`, you run the main job on osc32m with
     make install all
 
 which installs the Python packages and the tool, writes the netlists, draws the layouts,
-checks the trim array and runs the sign-off of what exists. It took MAIN_TIME. You run the
+checks the trim array and runs the sign-off of what exists. It took 18 minutes on 2 cores
+(1085 s under `taskset -c 0,1` at commit 5866037). You run the
 tests with
 
     make install check
@@ -103,7 +104,8 @@ which compares the committed netlists with the design point, draws the layouts, 
 trim array, and runs pytest, the trip and core benches with their report checks (`make
 benches`), the device tables and the model check (`make compare`) and then the whole
 `signoff run signoff/osc32m.toml` on what it has just built. It fails when any of them fails,
-and took CHECK_TIME. `.ci/run` installs the system packages first and then runs the same
+and took 25 minutes on 2 cores (1512 s under `taskset -c 0,1` at commit 5ae6824, 1514 s for the
+whole `.ci/run`). `.ci/run` installs the system packages first and then runs the same
 command.
 
 | Step | Command | Output |
