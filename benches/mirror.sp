@@ -17,21 +17,21 @@ vt3 t3 0 0
 vt4 t4 0 0
 
 xref vdd vss en vp ready osc_ref
-xtrim vdd vss vp t0 t1 t2 t3 t4 vb1 vb2 osc_trim
-xp1 r1 vb1 vdd vdd sg13_lv_pmos w=2u l=2u
+xtrim vdd vss en vp t0 t1 t2 t3 t4 vb1 vb2 osc_trim
+xp1 r1 vb1 vdd vdd sg13_lv_pmos w=16u l=4u
 vr1 r1 0 {vramp}
 xp2 r2 vb2 vdd vdd sg13_lv_pmos w=4u l=2u
 vr2 r2 0 {vq}
 xpr rr vp vdd vdd sg13_lv_pmos w=2u l=2u
 vrr rr 0 0.4
 xp0 g0 vb2 vdd vdd sg13_lv_pmos w=4u l=2u
-xn0 g0 g0 vss vss sg13_lv_nmos w=2u l=1u
+xn0 g0 g0 vss vss sg13_lv_nmos w=4.6u l=1u
 
 .control
 set num_threads=1
 * results go into vectors made before the first op, because every op starts a new plot
 let ibias1 = vector(32)
-let at16 = vector(6)
+let at16 = vector(7)
 let k = 0
 while k lt 32
   * apply code k, TRIM4 the MSB
@@ -51,6 +51,8 @@ while k lt 32
     let at16[2] = v(g0)
     let at16[3] = v(xtrim.s1)
     let at16[4] = v(xtrim.ng)
+    let at16[5] = v(vb1)
+    let at16[6] = v(vb2)
   end
   let k = k + 1
 end
@@ -72,6 +74,8 @@ let iref_ua = at16[1]
 let vgs0_v = at16[2]
 let s1_v = at16[3]
 let ng_v = at16[4]
+let vb1_v = at16[5]
+let vb2_v = at16[6]
 let ibias1_ua = ibias1[16]
 let ibias1_code0_ua = ibias1[0]
 let ibias1_code31_ua = ibias1[31]
@@ -79,15 +83,19 @@ let lsb_na = lsb*1e3
 let msb_step_lsb = step_lsb[15]
 let step0_pct = 100*(ibias1[1]/ibias1[0] - 1)
 let gain = ibias1_ua/iref_ua
+let ramp_ratio = ibias1_ua/vgs0_v
 echo ibias1_ua = $&ibias1_ua
 echo ibias1_code0_ua = $&ibias1_code0_ua
 echo ibias1_code31_ua = $&ibias1_code31_ua
 echo ibias2_ua = $&ibias2_ua
 echo iref_ua = $&iref_ua
 echo gain = $&gain
+echo ramp_ratio = $&ramp_ratio
 echo vgs0_v = $&vgs0_v
 echo s1_v = $&s1_v
 echo ng_v = $&ng_v
+echo vb1_v = $&vb1_v
+echo vb2_v = $&vb2_v
 echo lsb_na = $&lsb_na
 echo step0_pct = $&step0_pct
 echo msb_step_lsb = $&msb_step_lsb

@@ -1,4 +1,5 @@
 # Circuits of the oscillator cells
+import math
 from dataclasses import dataclass, field
 
 
@@ -25,10 +26,32 @@ class Stack:
             yield name, self.strips[index + 1], gate, self.strips[index], 1
 
 
-def leg(name, width, length, count, drain, gate, source="VSS", group="row"):
+def leg(name, width, length, count, drain, gate, source="VSS", group="row", kind="nmos"):
     """One wide device of COUNT fingers, each WIDTH wide."""
     strips = [source if index % 2 == 0 else drain for index in range(count + 1)]
-    return Stack(name, "nmos", width, length, strips, [gate] * count, merged=True, group=group)
+    return Stack(name, kind, width, length, strips, [gate] * count, merged=True, group=group)
+
+
+# widest finger of a device in a row, um
+FINGER_MAX = 4.0
+
+
+def folded(stacks):
+    """Draw every single-gate device of a row that is wider than FINGER_MAX as equal fingers.
+
+    The count is the least that keeps each finger within FINGER_MAX on the 10 nm grid, because
+    the kit's PCell draws a finger off that grid without contacts.
+    """
+    result = []
+    for stack in stacks:
+        if stack.group == "row" and len(stack.gates) == 1 and stack.w > FINGER_MAX:
+            count = math.ceil(stack.w / FINGER_MAX - 1e-9)
+            while abs(stack.w * 100 / count - round(stack.w * 100 / count)) > 1e-6:
+                count += 1
+            stack = leg(stack.name, stack.w / count, stack.l, count, stack.strips[1], stack.gates[0],
+                        source=stack.strips[0], kind=stack.kind)
+        result.append(stack)
+    return result
 
 
 @dataclass
@@ -90,7 +113,7 @@ def osc_cmc(point):
     ]
     cap = size["ramp_cap"]
     capacitors = [Capacitor("C1", cap["w"], cap["l"], "RAMP", "VSS")]
-    return Cell("osc_cmc", ["VDD", "VSS", "VB1", "VB2", "RST", "RAMP", "Q", "OUT"], stacks, capacitors)
+    return Cell("osc_cmc", ["VDD", "VSS", "VB1", "VB2", "RST", "RAMP", "Q", "OUT"], folded(stacks), capacitors)
 
 
 def osc_latch(point):
@@ -118,7 +141,7 @@ def osc_latch(point):
         Stack("MPR2", "pmos", p["w"], p["l"], ["VDD", "RST2", "VDD"], ["B", "ENA"]),
         Stack("MPC", "pmos", bp["w"], bp["l"], ["VDD", "CLK"], ["RST1"]),
     ]
-    return Cell("osc_latch", ["VDD", "VSS", "C1", "C2", "EN", "READY", "RST1", "RST2", "CLK"], stacks)
+    return Cell("osc_latch", ["VDD", "VSS", "C1", "C2", "EN", "READY", "RST1", "RST2", "CLK"], folded(stacks))
 
 
 def osc_ref(point):
@@ -164,54 +187,62 @@ def osc_ref(point):
     nodes = ["G"] + [f"R{index}" for index in range(1, count)] + ["VSS"]
     resistors = [Resistor(f"R{index}", resistor["w"], resistor["l"], nodes[index], nodes[index + 1])
                  for index in range(count)]
-    return Cell("osc_ref", ["VDD", "VSS", "EN", "VP", "READY"], stacks, resistors=resistors)
+    return Cell("osc_ref", ["VDD", "VSS", "EN", "VP", "READY"], folded(stacks), resistors=resistors)
 
 
 TRIM_BITS = 5
 
 
 def osc_trim(point):
-    """Regulated-cascode NMOS mirror with the binary trim legs and the untrimmed copy for Ibias2.
+    """Cascode NMOS mirror with the binary trim legs and the untrimmed copy for Ibias2.
 
-    Leg k holds 2**k long unit devices behind a switch driven by TRIMk, all on the input diode's
-    gate. The input diode, the base leg and the untrimmed copy are drawn as fingers of the unit's
-    own width, so that every finger has the unit's narrow-width behaviour, but at a shorter length
-    to save area, and their finger counts set s0 from the tables. NM2 holds each output node at its
-    own Vgs, and NM3 passes the current to the PMOS diode that sets the gates of the comparator
-    sources.
+    Leg k holds 2**k long unit devices on the input diode's gate. TRIMk steers the leg into S1
+    or into the dump node SD, so the mirror's load on NG does not change with the code. The
+    input diode, the base leg, the untrimmed copy and the bias diode are fingers of the unit's
+    own width at a shorter length, and their finger counts set s0 from the tables. The bias
+    branch stacks a diode of those fingers and a diode of the cascode's kind, so the cascodes
+    NK1 and NK3 hold S1 and SD near NG and the legs stay saturated at every temperature. NK3 is
+    narrower, at about NK1's current density for half the legs, so that SD sits near S1 and a
+    code step moves the legs' drains little. The
+    copy leg feeds VB2 without a cascode, to leave headroom for the PMOS diode above it. EN low
+    pulls NG and the cascode gate to VSS and both PMOS diodes to VDD.
     """
     size = point["trim"]
     unit, length = size["unit"], size["leg_length"]
+    switch, cascode = size["switch"], size["cascode"]
+    n, p = size["logic_n"], size["logic_p"]
     stacks = [
         leg("NMI", unit["w"], length, size["input_fingers"], "NG", "NG", group="legs"),
         leg("NMB", unit["w"], length, size["base_fingers"], "S1", "NG", group="legs"),
-        leg("NMC", unit["w"], length, size["copy_fingers"], "S2", "NG", group="legs"),
+        leg("NMC", unit["w"], length, size["copy_fingers"], "VB2", "NG", group="legs"),
+        leg("NMR", unit["w"], length, size["bias_fingers"], "VR", "VR", group="legs"),
     ]
     for bit in range(TRIM_BITS):
         for index in range(2 ** bit):
             stacks.append(Stack(f"NU{bit}_{index}", "nmos", unit["w"], unit["l"], ["VSS", f"U{bit}"], ["NG"],
                                 group="units"))
-        stacks.append(Stack(f"NS{bit}", "nmos", size["switch"]["w"], size["switch"]["l"], [f"U{bit}", "S1"],
-                            [f"TRIM{bit}"]))
-    amplifier, cascode = size["amplifier"], size["cascode"]
-    for suffix, node in (("1", "S1"), ("2", "S2")):
         stacks += [
-            Stack(f"NA{suffix}", "nmos", amplifier["w"], amplifier["l"], ["VSS", f"A{suffix}"], [node]),
-            Stack(f"NK{suffix}", "nmos", cascode["w"], cascode["l"], [node, f"O{suffix}"], [f"A{suffix}"]),
+            Stack(f"NS{bit}", "nmos", switch["w"], switch["l"], [f"U{bit}", "S1"], [f"TRIM{bit}"]),
+            Stack(f"ND{bit}", "nmos", switch["w"], switch["l"], [f"U{bit}", "SD"], [f"TB{bit}"]),
+            Stack(f"NT{bit}", "nmos", n["w"], n["l"], ["VSS", f"TB{bit}"], [f"TRIM{bit}"]),
         ]
-    source = size["amplifier_source"]
     stacks += [
+        Stack("NK1", "nmos", cascode["w"], cascode["l"], ["S1", "VB1"], ["VC"]),
+        Stack("NK3", "nmos", size["dump_cascode"]["w"], size["dump_cascode"]["l"], ["SD", "VDD"], ["VC"]),
+        Stack("NKB", "nmos", size["bias_cascode"]["w"], size["bias_cascode"]["l"], ["VR", "VC"], ["VC"]),
+        Stack("NEN", "nmos", n["w"], n["l"], ["VSS", "ENB"], ["EN"]),
+        Stack("NEG", "nmos", size["enable_n"]["w"], size["enable_n"]["l"], ["NG", "VSS", "VC"], ["ENB", "ENB"]),
         Stack("PI", "pmos", size["input_source"]["w"], size["input_source"]["l"], ["VDD", "NG"], ["VP"]),
-        Stack("PA1", "pmos", source["w"], source["l"], ["VDD", "A1"], ["VP"]),
-        Stack("PA2", "pmos", source["w"], source["l"], ["VDD", "A2"], ["VP"]),
+        Stack("PB", "pmos", size["bias_source"]["w"], size["bias_source"]["l"], ["VDD", "VC"], ["VP"]),
         Stack("PD1", "pmos", size["diode1"]["w"], size["diode1"]["l"], ["VDD", "VB1"], ["VB1"]),
         Stack("PD2", "pmos", size["diode2"]["w"], size["diode2"]["l"], ["VDD", "VB2"], ["VB2"]),
+        Stack("PEN", "pmos", p["w"], p["l"], ["VDD", "ENB"], ["EN"]),
+        Stack("PEB", "pmos", size["enable_p"]["w"], size["enable_p"]["l"], ["VB1", "VDD", "VB2"], ["EN", "EN"]),
     ]
-    # the cascodes deliver into the PMOS diodes
-    stacks = [Stack(s.name, s.kind, s.w, s.l, [("VB1" if net == "O1" else "VB2" if net == "O2" else net)
-                                               for net in s.strips], s.gates, s.merged, s.group) for s in stacks]
-    ports = ["VDD", "VSS", "VP"] + [f"TRIM{bit}" for bit in range(TRIM_BITS)] + ["VB1", "VB2"]
-    return Cell("osc_trim", ports, stacks)
+    stacks += [Stack(f"PT{bit}", "pmos", p["w"], p["l"], ["VDD", f"TB{bit}"], [f"TRIM{bit}"])
+               for bit in range(TRIM_BITS)]
+    ports = ["VDD", "VSS", "EN", "VP"] + [f"TRIM{bit}" for bit in range(TRIM_BITS)] + ["VB1", "VB2"]
+    return Cell("osc_trim", ports, folded(stacks))
 
 
 def osc32m(point):
@@ -219,7 +250,7 @@ def osc32m(point):
     trims = [f"TRIM{bit}" for bit in range(TRIM_BITS)]
     instances = [
         Instance("XREF", "osc_ref", ["VDD", "VSS", "EN", "VP", "READY"]),
-        Instance("XTRIM", "osc_trim", ["VDD", "VSS", "VP", *trims, "VB1", "VB2"]),
+        Instance("XTRIM", "osc_trim", ["VDD", "VSS", "EN", "VP", *trims, "VB1", "VB2"]),
         Instance("XH1", "osc_cmc", ["VDD", "VSS", "VB1", "VB2", "RST1", "RAMP1", "Q1", "C1"]),
         Instance("XH2", "osc_cmc", ["VDD", "VSS", "VB1", "VB2", "RST2", "RAMP2", "Q2", "C2"]),
         Instance("XLATCH", "osc_latch", ["VDD", "VSS", "C1", "C2", "EN", "READY", "RST1", "RST2", "CLK"]),

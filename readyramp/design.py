@@ -22,9 +22,11 @@ DEVICES = {
     "ref": ["mr", "mirror_p", "loop_n", "compensation", "resistor", "startup_sense", "startup_pull",
             "startup_lift", "startup_switch", "ready_source", "ready_cap", "ready_keep", "ready_inverter_n", "ready_inverter_p", "switch_n", "switch_p", "logic_n",
             "logic_p"],
-    "trim": ["unit", "input_source", "switch", "amplifier", "amplifier_source", "cascode", "diode1", "diode2"],
+    "trim": ["unit", "input_source", "bias_source", "switch", "cascode", "dump_cascode", "bias_cascode", "diode1", "diode2",
+             "enable_n", "enable_p", "logic_n", "logic_p"],
 }
-COUNTS = ["ref.resistor.segments", "ref.compensation.fingers", "trim.input_fingers", "trim.base_fingers", "trim.copy_fingers"]
+COUNTS = ["ref.resistor.segments", "ref.compensation.fingers", "trim.input_fingers", "trim.base_fingers", "trim.copy_fingers",
+          "trim.bias_fingers"]
 POSITIVE = ["trim.leg_length", "currents.ibias1_mid_ua", "currents.s0_pct"]
 
 # Nothing reads these yet, so they are checked only when present.

@@ -107,7 +107,7 @@ def test_netlists_replace_stale_ones_and_keep_other_files(tmp_path, root):
 
 def test_edge_point_netlist(tmp_path, cases):
     written = {path.stem: path.read_text() for path in netlist.write(cases / "design_edge.json", tmp_path / "cells")}
-    assert " w=0.001u l=1u ng=1 " in next(line for line in written["osc_ref"].splitlines()
+    assert " w=0.001u l=4u ng=1 " in next(line for line in written["osc_ref"].splitlines()
                                            if line.startswith("XMR "))
     assert sum(line.startswith("XR") for line in written["osc_ref"].splitlines()) == 2
     assert "ng=1 " in next(line for line in written["osc_trim"].splitlines() if line.startswith("XNMI "))

@@ -111,8 +111,8 @@ def test_trim_rows(point):
     drains = [column.drain for column in units[2:-2]]
     assert drains == [f"U{bit}" for bit in array.binary_order(5)]
     legs = [column.name for item in items[:2] for column in item.columns]
-    assert sorted(set(legs)) == ["NMB", "NMC", "NMI"]
-    assert [legs.count(name) for name in ("NMI", "NMB", "NMC")] == [17, 28, 28]
+    assert sorted(set(legs)) == ["NMB", "NMC", "NMI", "NMR"]
+    assert [legs.count(name) for name in ("NMI", "NMB", "NMC", "NMR")] == [17, 28, 28, 8]
     assert items[2].count == items[4].count == len(units)
 
 

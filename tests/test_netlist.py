@@ -9,7 +9,7 @@ PORTS = {
     "osc_cmc": "VDD VSS VB1 VB2 RST RAMP Q OUT",
     "osc_latch": "VDD VSS C1 C2 EN READY RST1 RST2 CLK",
     "osc_ref": "VDD VSS EN VP READY",
-    "osc_trim": "VDD VSS VP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VB1 VB2",
+    "osc_trim": "VDD VSS EN VP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VB1 VB2",
     "osc32m": "VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK",
 }
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}

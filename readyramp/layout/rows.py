@@ -22,6 +22,7 @@ CONT_HALF = 80
 POLY_CONT = 70
 M1_END = 50
 TIE_REACH = 19000
+TIE_MARGIN = 2000
 
 
 class RouteError(Exception):
@@ -143,15 +144,21 @@ def place(layout, cell, description):
     x += GROUP_GAP - GAP
     first_p = len(row.placed)
 
-    # give a long PMOS group a second ntap1 at its left end, because LU.a allows at most 20 um to a well tie
-    span = 0
+    # Give a long PMOS group an ntap1 at its left end, and another wherever the stretch since the
+    # last one would pass twice the reach, because LU.a allows at most 20 um to a well tie.
+    widths = []
     for stack in pmos:
         activ = boxes(layout, _device(layout, stack), "Activ")
-        span += max(box.right for box in activ) - min(box.left for box in activ) + GAP
-    if span > TIE_REACH:
+        widths.append(max(box.right for box in activ) - min(box.left for box in activ) + GAP)
+    if sum(widths) > TIE_REACH:
         x = _place_tap(row, "ntap1", "VDD", x, 1.0) + GAP
-    for stack in pmos:
+    stretch = 0
+    for stack, width in zip(pmos, widths):
+        if stretch and stretch + width > 2 * TIE_REACH - TIE_MARGIN:
+            x = _place_tap(row, "ntap1", "VDD", x, 1.0) + GAP
+            stretch = 0
         x = _place_stack(row, stack, x) + GAP
+        stretch += width
 
     # one well over every PMOS and the ntap1, because separate wells would sit too close
     _place_tap(row, "ntap1", "VDD", x, 1.0)

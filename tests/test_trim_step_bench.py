@@ -1,0 +1,38 @@
+# Trim step testbench figures on behavioural cells
+import math
+
+import pytest
+
+from readyramp import spice
+
+FIGURES = ["msb_step_na", "settle_up_ns", "settle_down_ns", "settle_ns", "off_ns", "idd_run_ua"]
+
+
+def run_bench(root, cases, tmp_path, name):
+    # put the behavioural cells in place of the cells, as signoff puts them ahead of the deck
+    title, body = (root / "benches" / "trim_step.sp").read_text().split("\n", 1)
+    deck = f"{title}\n.param vdd=1.2\n.include cells.spice\n{body}"
+    cells = (cases / "mirror_stub_devices.sp").read_text() + (cases / name).read_text()
+    print(f"running benches/trim_step.sp on {name}")
+    return spice.run(deck, tmp_path / "run", figures=FIGURES, files={"cells.spice": cells}).values
+
+
+@pytest.mark.parametrize("name, tau", [("trim_step_fast.sp", 20e-9), ("trim_step_slow.sp", 50e-9)])
+def test_settling_against_the_time_constant(root, cases, tmp_path, name, tau):
+    values = run_bench(root, cases, tmp_path, name)
+    # a 50 nA step at 5 uA enters the 0.1 % band after tau·ln(50 nA / 5 nA)
+    assert values["msb_step_na"] == pytest.approx(50, rel=1e-3)
+    assert values["settle_up_ns"] == pytest.approx(tau * math.log(50 / 5.0) * 1e9, rel=0.05)
+    assert values["settle_down_ns"] == pytest.approx(tau * math.log(50 / 4.95) * 1e9, rel=0.05)
+    assert values["settle_ns"] == max(values["settle_up_ns"], values["settle_down_ns"])
+    # At code 15 the supply carries the stub's 4·4.95 uA, Ibias1 (4.95 uA) and Ibias2 (9 uA). Ibias1
+    # and Ibias2 stop with EN, and the stub's part falls under 1 % of the total after tau·ln(share / 1 %).
+    running = 4 * 4.95e-6 + 4.95e-6 + 9e-6
+    assert values["idd_run_ua"] == pytest.approx(running * 1e6, rel=1e-2)
+    assert values["off_ns"] == pytest.approx(tau * math.log(4 * 4.95e-6 / (0.01 * running)) * 1e9, rel=0.05)
+
+
+def test_drifting_current_prints_no_figure(root, cases, tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench(root, cases, tmp_path, "trim_step_drifting.sp")
+    assert "trim_step: Ibias1 does not settle" in (tmp_path / "run" / "run.log").read_text()
