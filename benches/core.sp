@@ -8,16 +8,19 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vss vss 0 0
 
-* bias both halves, with the diode's own mismatch off so that samples vary the cells alone
-xdiode vb vb vddb vddb sg13_lv_pmos w=2u l=2u mm_ok=0
-ibias vb 0 {ibias}
+* bias both halves from diodes of the Ibias1 source's size and half the Ibias2 source's, with
+* their own mismatch off so that samples vary the cells alone
+xdiode1 vb1 vb1 vddb vddb sg13_lv_pmos w=16u l=4u mm_ok=0
+ibias1 vb1 0 {ibias}
+xdiode2 vb2 vb2 vddb vddb sg13_lv_pmos w=2u l=2u mm_ok=0
+ibias2 vb2 0 {ibias}
 
 * enable at 100 ns
 ven en 0 pwl(0 0 100n 0 110n {vdd})
 vready ready 0 {vdd}
 
-xhalf1 vdd vss vb vb rst1 ramp1 q1 c1 osc_cmc
-xhalf2 vdd vss vb vb rst2 ramp2 q2 c2 osc_cmc
+xhalf1 vdd vss vb1 vb2 rst1 ramp1 q1 c1 osc_cmc
+xhalf2 vdd vss vb1 vb2 rst2 ramp2 q2 c2 osc_cmc
 xlatch vdd vss c1 c2 en ready rst1 rst2 clk osc_latch
 cload clk 0 20f
 

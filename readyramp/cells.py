@@ -34,20 +34,26 @@ def leg(name, width, length, count, drain, gate, source="VSS", group="row", kind
 
 # widest finger of a device in a row, um
 FINGER_MAX = 4.0
+FINGER_MIN = 0.5
+
+
+def fingers(w):
+    """Finger count of a single-gate device W um wide: the least that keeps each finger within
+    FINGER_MAX on the 10 nm grid, because the kit's PCell draws a finger off that grid without
+    contacts."""
+    for count in range(max(1, math.ceil(w / FINGER_MAX - 1e-9)), max(1, math.floor(w / FINGER_MIN)) + 1):
+        if abs(w * 100 / count - round(w * 100 / count)) < 1e-6:
+            return count
+    raise ValueError(f"a device {w:g} um wide cannot be split into equal fingers of {FINGER_MIN:g} um to "
+                     f"{FINGER_MAX:g} um on the 10 nm grid")
 
 
 def folded(stacks):
-    """Draw every single-gate device of a row that is wider than FINGER_MAX as equal fingers.
-
-    The count is the least that keeps each finger within FINGER_MAX on the 10 nm grid, because
-    the kit's PCell draws a finger off that grid without contacts.
-    """
+    """Draw every single-gate device of a row that is wider than FINGER_MAX as equal fingers."""
     result = []
     for stack in stacks:
         if stack.group == "row" and len(stack.gates) == 1 and stack.w > FINGER_MAX:
-            count = math.ceil(stack.w / FINGER_MAX - 1e-9)
-            while abs(stack.w * 100 / count - round(stack.w * 100 / count)) > 1e-6:
-                count += 1
+            count = fingers(stack.w)
             stack = leg(stack.name, stack.w / count, stack.l, count, stack.strips[1], stack.gates[0],
                         source=stack.strips[0], kind=stack.kind)
         result.append(stack)
@@ -113,7 +119,8 @@ def osc_cmc(point):
     ]
     cap = size["ramp_cap"]
     capacitors = [Capacitor("C1", cap["w"], cap["l"], "RAMP", "VSS")]
-    return Cell("osc_cmc", ["VDD", "VSS", "VB1", "VB2", "RST", "RAMP", "Q", "OUT"], folded(stacks), capacitors)
+    # the comparator's devices stay single fingers, as the device tables that predict them are
+    return Cell("osc_cmc", ["VDD", "VSS", "VB1", "VB2", "RST", "RAMP", "Q", "OUT"], stacks, capacitors)
 
 
 def osc_latch(point):

@@ -18,8 +18,8 @@ LIMIT_PCT = 5.0
 
 # bias diodes of the benches: the core's one diode feeds both sources, the trip and half benches
 # give the Ibias2 source its own diode of its own size
-CORE_DIODES = (({"w": 2.0, "l": 2.0}, 5e-6), ({"w": 2.0, "l": 2.0}, 5e-6))
-HALF_DIODES = (({"w": 2.0, "l": 2.0}, 5e-6), ({"w": 4.0, "l": 2.0}, 10e-6))
+CORE_DIODES = (({"w": 16.0, "l": 4.0}, 5e-6), ({"w": 2.0, "l": 2.0}, 5e-6))
+HALF_DIODES = (({"w": 16.0, "l": 4.0}, 5e-6), ({"w": 4.0, "l": 2.0}, 10e-6))
 
 
 class CompareError(Exception):

@@ -244,9 +244,10 @@ class Core:
         return total / 2
 
     def _cap(self, kind, quantity, size, vgs, vds):
+        # the integration can overshoot a rail by microvolts, so both voltages are held inside it
         vgs = min(max(vgs, 0.0), self.corner.vdd)
-        return size["w"] * self.table.lookup(kind, quantity, size["l"], vgs, max(vds, VDS_FLOOR), 0.0,
-                                             self.corner.temp, size["w"])
+        vds = min(max(vds, VDS_FLOOR), self.corner.vdd)
+        return size["w"] * self.table.lookup(kind, quantity, size["l"], vgs, vds, 0.0, self.corner.temp, size["w"])
 
     def predict(self):
         cmc = self.point["cmc"]
@@ -280,8 +281,8 @@ class Core:
                           + self._cap("pmos", "cgg_w", cmc["inverter_p"], vdd - vq, vdd / 2))
         q_mid = (vdd + vinv) / 2
 
-        # NM0's gate-drain overlap, half its gate capacitance when off, and the Q to RAMP wiring
-        miller = self.miller_wire + 0.5 * self._cap("nmos", "cgg_w", cmc["nm0"], 0.0, q_mid)
+        # NM0's gate-drain capacitance, overlap and channel, near the trip, and the Q to RAMP wiring
+        miller = self.miller_wire + self._cap("nmos", "cgd_w", cmc["nm0"], vgs0, q_mid)
 
         # output node: inverter drains, the latch input it drives and their wiring
         out_c = (self.wires.get("OUT", 0.0) + self.out_wire + self._latch_input(vdd)
@@ -295,8 +296,8 @@ class Core:
         t_start = ramp_time(ramp_c, source1, 0.0, start)
         t_slow = ramp_time(ramp_c, source1, 0.0, vgs0)
         crowbar = lambda vq: min(inverter_n(vq), inverter_p(vq))
-        feedback = (self.feedback_wire + 0.5 * self._cap("nmos", "cgg_w", cmc["inverter_n"], 0.0, vdd / 2)
-                    + 0.5 * self._cap("pmos", "cgg_w", cmc["inverter_p"], 0.0, vdd / 2))
+        feedback = (self.feedback_wire + self._cap("nmos", "cgd_w", cmc["inverter_n"], vinv, vdd / 2)
+                    + self._cap("pmos", "cgd_w", cmc["inverter_p"], vdd - vinv, vdd / 2))
         slew = comparator(nm0, source2, source1, ramp_c, q_c, start, vinv, vdd, t_slow, crowbar,
                           miller=miller, output=(out_c, out_current), feedback=feedback)
         t_cmp = t_start + slew.t_out - t_slow
@@ -313,7 +314,8 @@ class Core:
         q_before = integrate.quad(lambda v: nm0(v, vdd) * ramp_c(v) / source1(v), 0.0, start, limit=200)[0]
         q_ibias2 = q_before + slew.q_up + source2(0.1) * hold + integrate.quad(q_c, 0.0, vdd)[0]
         recharge = integrate.quad(lambda v: crowbar(v) * q_c(v) / source2(v), 0.0, vdd - 0.05, limit=200)[0]
-        q_inverter = slew.q_crowbar + recharge + self.wires.get("OUT", 0.0) * vdd
+        # the inverter's PMOS also charges the whole OUT node to VDD once a period
+        q_inverter = slew.q_crowbar + recharge + out_c * vdd
 
         branches = {
             "ibias1": 2 * q_ibias1 / period * 1e6,

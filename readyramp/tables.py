@@ -14,9 +14,9 @@ from . import kit as kits
 from . import spice
 
 ROOT = "build/tables"
-FORMAT = 4
+FORMAT = 5
 KINDS = ("nmos", "pmos")
-QUANTITIES = ("id_w", "gm_id", "vth", "vdsat", "gds_w", "cgg_w", "cdd_w")
+QUANTITIES = ("id_w", "gm_id", "vth", "vdsat", "gds_w", "cgg_w", "cgd_w", "cdd_w")
 LOGARITHMIC = ("id_w", "gds_w")
 AXES = ("temp", "vsb", "w", "l", "vgs", "vds")
 WIDTH = 1.0
@@ -25,7 +25,7 @@ GEOMETRIC = ("w", "l")
 # W, L and VSB are lists; VGS and VDS are (start, stop, step) of the DC sweep. Width is an axis,
 # because current per width at W = 2 um differs from W = 1 um by up to 19 % near threshold.
 GRID = {
-    "w": [0.5, 1.0, 2.0, 4.0],
+    "w": [0.5, 1.0, 2.0, 4.0, 8.0, 16.0],
     "l": [0.13, 0.15, 0.18, 0.22, 0.26, 0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0, 32.0],
     "vgs": [0.0, 1.35, 0.025],
     "vds": [0.025, 1.35, 0.05],
@@ -34,7 +34,7 @@ GRID = {
 }
 
 # Operating-point values of the PSP model read for every device
-SAVED = ("ids", "gds", "vth", "vdss", "cgg", "cgsol", "cgdol", "cdd", "cjd")
+SAVED = ("ids", "gds", "vth", "vdss", "cgg", "cgd", "cgsol", "cgdol", "cdd", "cjd")
 
 
 class TableError(Exception):
@@ -182,6 +182,7 @@ def op_quantities(value, width=WIDTH):
         "vdsat": numpy.abs(value("vdss")),
         "gds_w": value("gds") / width,
         "cgg_w": (value("cgg") + value("cgsol") + value("cgdol")) / width,
+        "cgd_w": (value("cgd") + value("cgdol")) / width,
         "cdd_w": (value("cdd") + value("cgdol") + value("cjd")) / width,
     }
 

@@ -176,3 +176,17 @@ def test_netlist_check_exits_1_on_a_stale_netlist(root, cases, tmp_path):
     with pytest.raises(SystemExit) as done:
         cli.main(["netlist", "--check", "--design", str(root / "design/osc32m.json"), "--out", str(folder)])
     assert done.value.code == 0
+
+
+@pytest.mark.parametrize("w, count", [(4.0, 1), (4.02, 2), (4.6, 2), (10.0, 4), (16.0, 4), (34.0, 10)])
+def test_fingers_stay_within_the_largest_on_the_grid(w, count):
+    from readyramp.cells import FINGER_MAX, fingers
+    assert fingers(w) == count
+    assert w / count <= FINGER_MAX
+    assert abs(w * 100 / count - round(w * 100 / count)) < 1e-6
+
+
+def test_width_with_no_even_split_fails():
+    from readyramp.cells import fingers
+    with pytest.raises(ValueError, match="4.01 um wide cannot be split"):
+        fingers(4.01)

@@ -13,7 +13,7 @@ TINY = {
     "vsb": [0.0, 0.2, 0.4, 0.6],
     "temp": [-40.0, 27.0, 85.0, 125.0],
 }
-OPERATING_POINT = ("ids", "gm", "gds", "vth", "vdss", "cgg", "cgsol", "cgdol", "cdd", "cjd")
+OPERATING_POINT = ("ids", "gm", "gds", "vth", "vdss", "cgg", "cgd", "cgsol", "cgdol", "cdd", "cjd")
 POINT = {"l": 0.5, "vgs": 0.5, "vds": 0.625, "vsb": 0.4, "temp": 125.0}
 
 OP_DECK = """operating point of one device of each kind

@@ -11,16 +11,17 @@ tt, slow_hot and fast_cold, the corners of the specification's model rows.
 |---|---|
 | Vgs0 | NM0's gate voltage at the Ibias2 source's current, both from the tables, with Q at the output inverter's threshold Vinv (the inverter table at the corner's supply) |
 | Ramp time | the integral of C(V)/I(V) from 0 V, with the cap_cmim value of the kit's corner, the extracted ramp wiring, NM0's gate, the Ibias1 source's drain and the reset switch's drain, and the Ibias1 source's current at its own drain voltage |
-| t_cmp | Q slewing from its resting level under NM0's growing excess current, until OUT passes VDD/2. RAMP, Q and OUT are solved together with their couplings (NM0's gate-drain overlap and the extracted Q-RAMP wiring, the inverter's overlaps and the extracted Q-OUT wiring). The Q capacitance follows Q, because the Ibias2 source moves from triode into saturation as Q falls. |
+| t_cmp | Q slewing from its resting level under NM0's growing excess current, until OUT passes VDD/2. RAMP, Q and OUT are solved together with their couplings (NM0's gate-drain capacitance near the trip and the extracted Q-RAMP wiring, the inverter's gate-drain capacitances at its threshold and the extracted Q-OUT wiring), each gate-drain capacitance being the tables' overlap plus channel part. The Q capacitance follows Q, because the Ibias2 source moves from triode into saturation as Q falls. |
 | Latch delay | the mean of the two release delays of the one-time latch characterisation (design/osc_latch.timing.json) |
-| Current | Ibias1 of both halves, Ibias2 while NM0 conducts and while Q recharges, the output inverters' crowbar and load charge, and the latch's charge per toggle |
+| Current | Ibias1 of both halves, Ibias2 while NM0 conducts and while Q recharges, the output inverters' crowbar charge and the charge of the whole OUT node, and the latch's charge per toggle |
 
 The simulated figures come from the trip bench (Vgs0, at a quasi-static ramp), the half bench
 (t_cmp from the ramp passing the trip voltage to OUT at VDD/2) and the core bench (the half
 period as 1/(2f), and the core's supply current). The model takes each bench's own bias
 diodes, because the kit's devices do not scale exactly with W: the trip and half benches feed
-the Ibias2 source from a w=4u l=2u diode at 10 uA, the core bench feeds both sources from one
-w=2u l=2u diode at 5 uA.
+the Ibias1 source from a w=16u l=4u diode at 5 uA and the Ibias2 source from a w=4u l=2u diode
+at 10 uA; the core bench feeds the Ibias1 sources from a w=16u l=4u diode and the Ibias2
+sources from a w=2u l=2u diode, each at 5 uA.
 
 ## Running it
 
@@ -33,9 +34,54 @@ each corner, predicts the same figures, and exits with 1 when a figure is more t
 
 ## Results
 
-Run on 2026-12-24 with the commands above, with the model and tables described here (device
-tables with a width axis, latch timing of 2026-12-24), on cells extracted with wire resistance
-(parasitics "rc"):
+Run on 2026-12-24 with the commands above on the redrawn core of *Drift and mismatch* (NM0
+w=4.6u l=1u, the Ibias1 source w=16u l=4u, the ramp capacitor 9.84 um by 10 um, each a single
+finger), with device tables of format 5 and the latch timing of 2026-12-24, on cells extracted
+with wire resistance (parasitics "rc"):
+
+| Corner | Figure | Model | ngspice | Error |
+|---|---|---|---|---|
+| tt | Vgs0 | 0.3291 V | 0.3292 V | −0.02 % |
+| tt | t_cmp | 2.533 ns | 2.569 ns | −1.41 % |
+| tt | Half period | 15.50 ns | 15.45 ns | +0.36 % |
+| tt | Core supply current | 21.13 uA | 20.85 uA | +1.34 % |
+| slow_hot | Vgs0 | 0.3301 V | 0.3302 V | −0.03 % |
+| slow_hot | t_cmp | 2.853 ns | 2.940 ns | −2.94 % |
+| slow_hot | Half period | 16.28 ns | 16.21 ns | +0.44 % |
+| slow_hot | Core supply current | 20.24 uA | 20.41 uA | −0.84 % |
+| fast_cold | Vgs0 | 0.3130 V | 0.3130 V | −0.02 % |
+| fast_cold | t_cmp | 2.321 ns | 2.327 ns | −0.26 % |
+| fast_cold | Half period | 14.40 ns | 14.35 ns | +0.32 % |
+| fast_cold | Core supply current | 23.56 uA | 22.80 uA | +3.34 % |
+
+Every figure is within the 5 % limit at every corner. The goal of 2 % is met by Vgs0 and the
+half period everywhere, and missed by t_cmp at slow_hot (−2.9 %) and by the current at
+fast_cold (+3.3 %).
+
+### The gate-drain capacitances
+
+The model first took each gate-drain coupling as half the gate capacitance with the channel
+off. With NM0 at w=2u this came out close, with t_cmp within 3.8 % (the earlier run below). With
+NM0 at w=4.6u the same model was 9.2 %, 6.6 % and 11.8 % long in t_cmp at tt, slow_hot and
+fast_cold, and 5.1 % short in current at slow_hot. The gate_drain bench holds osc_cmc's NM0
+with Q at 0.6 V and reads its operating point; run at tt on the schematic with
+
+    signoff sim signoff/characterise.toml gate_drain --corner tt --schematic
+
+it gave a gate capacitance of 11.99 fF with RAMP at 0 V, of which the gate-drain part was the
+2.60 fF overlap and 0.01 aF of channel; with RAMP at 0.33 V the overlap was 2.70 fF and the
+channel part 0.02 fF. Half the off gate capacitance, 6.0 fF, is mostly the
+gate-to-bulk charge and no gate-drain coupling. The tables now also hold cgd_w, the PSP
+channel part plus the overlap, and the model reads it at the trip for NM0 and at the
+threshold for the inverter. The current also lacked the charge of the OUT node beyond its
+wiring, the inverter drains and the latch's input gates, which the inverter's PMOS draws
+once a period. The table above is the run with both changes.
+
+### Earlier run, with NM0 at w=2u
+
+Run on 2026-12-24, with device tables with a width axis and the latch timing of 2026-12-24, on
+the core of the issue-9 design point (NM0 w=2u l=1u, both sources w=2u l=2u or w=4u l=2u, one
+w=2u l=2u diode in the core bench):
 
 | Corner | Figure | Model | ngspice | Error |
 |---|---|---|---|---|
@@ -52,10 +98,6 @@ tables with a width axis, latch timing of 2026-12-24), on cells extracted with w
 | fast_cold | Half period | 15.43 ns | 15.51 ns | −0.52 % |
 | fast_cold | Core supply current | 21.16 uA | 21.19 uA | −0.18 % |
 
-Every figure is within the 5 % limit at every corner. The goal of 2 % is met by Vgs0 and the
-half period everywhere, and missed by t_cmp at slow_hot (−3.8 %) and by the current at
-slow_hot (−3.1 %).
-
 With wire resistance, Magic splits each net into pieces, named NET__* apart from the one
 that carries the net's own name, and hangs the wiring capacitors on the pieces. The model
 first read only the capacitors of the pieces named Q, RAMP and OUT, and its t_cmp came out
@@ -70,7 +112,7 @@ resistance moves the simulated figures by under 0.3 %.
 
 The first model, with W = 1 um tables, a fixed Q capacitance and no couplings, was 25 % to 35 %
 short in t_cmp and up to 4 % off in the half period. Each step below was run with the same
-simulated figures.
+simulated figures, up to the redrawn core, whose steps were run against its own.
 
 | Step | tt t_cmp | slow_hot t_cmp | fast_cold t_cmp | Worst half period |
 |---|---|---|---|---|
@@ -80,6 +122,8 @@ simulated figures.
 | Width axis in the tables | −4.1 % | −6.0 % | −2.5 % | −1.1 % |
 | Each bench's own bias diodes | −5.2 % | −7.0 % | −3.8 % | −1.1 % |
 | Q-OUT coupling of the inverter | −1.6 % | −3.6 % | +0.3 % | −0.6 % |
+| Redrawn core (NM0 w=4.6u), same model | +9.2 % | +6.6 % | +11.8 % | +2.3 % |
+| Gate-drain capacitances from the tables, whole OUT charge | −1.4 % | −2.9 % | −0.3 % | +0.4 % |
 
 The width axis and the bench diodes together took Vgs0 from +1.4 % to −0.01 %.
 
