@@ -8,9 +8,9 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vss vss 0 0
 
-* bias both halves from diodes of the Ibias1 source's size and half the Ibias2 source's, with
+* bias both halves from diodes of the Ibias1 source's size and fingers and half the Ibias2 source's, with
 * their own mismatch off so that samples vary the cells alone
-xdiode1 vb1 vb1 vddb vddb sg13_lv_pmos w=16u l=4u mm_ok=0
+xdiode1 vb1 vb1 vddb vddb sg13_lv_pmos w=16u l=4u ng=4 mm_ok=0
 ibias1 vb1 0 {ibias}
 xdiode2 vb2 vb2 vddb vddb sg13_lv_pmos w=2u l=2u mm_ok=0
 ibias2 vb2 0 {ibias}

@@ -15,7 +15,7 @@ vddb vddb 0 {vdd}
 vss vss 0 0
 
 * bias the sources, with the diodes' own mismatch off so that samples vary the cells alone
-xdiode1 vb1 vb1 vddb vddb sg13_lv_pmos w=16u l=4u mm_ok=0
+xdiode1 vb1 vb1 vddb vddb sg13_lv_pmos w=16u l=4u ng=4 mm_ok=0
 ib1 vb1 0 {ibias1}
 xdiode2 vb2 vb2 vddb vddb sg13_lv_pmos w=4u l=2u mm_ok=0
 ib2 vb2 0 {ibias2}

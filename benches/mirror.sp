@@ -18,14 +18,14 @@ vt4 t4 0 0
 
 xref vdd vss en vp ready osc_ref
 xtrim vdd vss en vp t0 t1 t2 t3 t4 vb1 vb2 osc_trim
-xp1 r1 vb1 vdd vdd sg13_lv_pmos w=16u l=4u
+xp1 r1 vb1 vdd vdd sg13_lv_pmos w=16u l=4u ng=4
 vr1 r1 0 {vramp}
 xp2 r2 vb2 vdd vdd sg13_lv_pmos w=4u l=2u
 vr2 r2 0 {vq}
 xpr rr vp vdd vdd sg13_lv_pmos w=2u l=2u
 vrr rr 0 0.4
 xp0 g0 vb2 vdd vdd sg13_lv_pmos w=4u l=2u
-xn0 g0 g0 vss vss sg13_lv_nmos w=4.6u l=1u
+xn0 g0 g0 vss vss sg13_lv_nmos w=4.6u l=1u ng=2
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * bias the sources, with the diodes' own mismatch off so that samples vary the cell alone
-xdiode1 vb1 vb1 vdd vdd sg13_lv_pmos w=16u l=4u mm_ok=0
+xdiode1 vb1 vb1 vdd vdd sg13_lv_pmos w=16u l=4u ng=4 mm_ok=0
 iramp vb1 0 {iramp}
 xdiode2 vb2 vb2 vdd vdd sg13_lv_pmos w=4u l=2u mm_ok=0
 ib2 vb2 0 {ibias2}

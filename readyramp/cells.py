@@ -48,6 +48,11 @@ def fingers(w):
                      f"{FINGER_MAX:g} um on the 10 nm grid")
 
 
+def finger_width(w):
+    """Width of each finger of a single-gate device W um wide, as folded() draws it in a row."""
+    return w / fingers(w) if w > FINGER_MAX else w
+
+
 def folded(stacks):
     """Draw every single-gate device of a row that is wider than FINGER_MAX as equal fingers."""
     result = []
@@ -119,8 +124,8 @@ def osc_cmc(point):
     ]
     cap = size["ramp_cap"]
     capacitors = [Capacitor("C1", cap["w"], cap["l"], "RAMP", "VSS")]
-    # the comparator's devices stay single fingers, as the device tables that predict them are
-    return Cell("osc_cmc", ["VDD", "VSS", "VB1", "VB2", "RST", "RAMP", "Q", "OUT"], stacks, capacitors)
+    # folded like the trim's PMOS diodes, so that each source matches its diode finger for finger
+    return Cell("osc_cmc", ["VDD", "VSS", "VB1", "VB2", "RST", "RAMP", "Q", "OUT"], folded(stacks), capacitors)
 
 
 def osc_latch(point):

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy
 from scipy import integrate, optimize
 
+from .cells import finger_width
+
 BOLTZMANN_Q = 8.617333262e-5
 VDS_FLOOR = 0.025
 FORM_LIMIT = 0.05
@@ -229,7 +231,8 @@ class Core:
     def _id(self, kind, size, vgs, vds, vsb=0.0):
         # the integration can overshoot a rail by microvolts, so gate voltages are held inside it
         vgs = min(max(vgs, 0.0), self.corner.vdd)
-        lookup = lambda v: self.table.lookup(kind, "id_w", size["l"], vgs, v, vsb, self.corner.temp, size["w"])
+        lookup = lambda v: self.table.lookup(kind, "id_w", size["l"], vgs, v, vsb, self.corner.temp,
+                                             finger_width(size["w"]))
         return size["w"] * clamped(lookup, min(vds, self.corner.vdd))
 
     def _latch_input(self, vdd):
@@ -247,7 +250,8 @@ class Core:
         # the integration can overshoot a rail by microvolts, so both voltages are held inside it
         vgs = min(max(vgs, 0.0), self.corner.vdd)
         vds = min(max(vds, VDS_FLOOR), self.corner.vdd)
-        return size["w"] * self.table.lookup(kind, quantity, size["l"], vgs, vds, 0.0, self.corner.temp, size["w"])
+        return size["w"] * self.table.lookup(kind, quantity, size["l"], vgs, vds, 0.0, self.corner.temp,
+                                             finger_width(size["w"]))
 
     def predict(self):
         cmc = self.point["cmc"]
@@ -268,7 +272,8 @@ class Core:
         vinv = inverter_threshold(lambda v: self._id("nmos", cmc["inverter_n"], v, v),
                                   lambda v: self._id("pmos", cmc["inverter_p"], vdd - v, vdd - v), vdd)
         ibias2 = source2(vinv)
-        vgs0 = self.table.vgs_for("nmos", ibias2 / cmc["nm0"]["w"], cmc["nm0"]["l"], vinv, temp=temp, w=cmc["nm0"]["w"])
+        vgs0 = self.table.vgs_for("nmos", ibias2 / cmc["nm0"]["w"], cmc["nm0"]["l"], vinv, temp=temp,
+                                  w=finger_width(cmc["nm0"]["w"]))
 
         # ramp and comparator node capacitances
         ramp_c = lambda v: (self.ramp_cap + self.wires.get("RAMP", 0.0)

@@ -190,3 +190,15 @@ def test_width_with_no_even_split_fails():
     from readyramp.cells import fingers
     with pytest.raises(ValueError, match="4.01 um wide cannot be split"):
         fingers(4.01)
+
+
+@pytest.mark.parametrize("w, finger", [(0.5, 0.5), (4.0, 4.0), (4.6, 2.3), (16.0, 4.0)])
+def test_finger_width_is_what_the_row_draws(w, finger):
+    from readyramp.cells import finger_width
+    assert finger_width(w) == pytest.approx(finger)
+
+
+def test_comparator_sources_match_their_diodes_finger_for_finger(written):
+    # MP1 copies the trim's diode PD1, so both are drawn as the same four fingers
+    assert "XMP1 RAMP VB1 VDD VDD sg13_lv_pmos w=16u l=4u ng=4 m=1" in written["osc_cmc"]
+    assert "XPD1 VB1 VB1 VDD VDD sg13_lv_pmos w=16u l=4u ng=4 m=1" in written["osc_trim"]

@@ -36,3 +36,25 @@ def test_drifting_current_prints_no_figure(root, cases, tmp_path):
     with pytest.raises(spice.SpiceError):
         run_bench(root, cases, tmp_path, "trim_step_drifting.sp")
     assert "trim_step: Ibias1 does not settle" in (tmp_path / "run" / "run.log").read_text()
+
+
+def test_creep_past_the_limit_prints_no_figure(root, cases, tmp_path):
+    # 0.15 % a microsecond moves Ibias1 by 0.075 % over the last 0.5 us, past 0.05 %
+    with pytest.raises(spice.SpiceError):
+        run_bench(root, cases, tmp_path, "trim_step_creeping.sp")
+    assert "trim_step: Ibias1 does not settle" in (tmp_path / "run" / "run.log").read_text()
+
+
+def test_creep_inside_the_limit_settles(root, cases, tmp_path):
+    # 0.08 % a microsecond moves Ibias1 by 0.04 % over the last 0.5 us, inside 0.05 %
+    values = run_bench(root, cases, tmp_path, "trim_step_creeping_slowly.sp")
+    # After the step at 3.5 us the gap to the value at 4.49 us is the creep still to come plus the
+    # step's own tail; the band is 0.1 % of that value. Bisect for the time where the gap meets it.
+    scale = lambda t: 1 + 8e2 * t
+    final = 5.0e-6 * scale(4.49e-6)
+    gap = lambda t: final - 5.0e-6 * scale(3.5e-6 + t) + 50e-9 * scale(3.5e-6 + t) * math.exp(-t / 20e-9)
+    low, high = 0.0, 500e-9
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if gap(middle) > 1e-3 * final else (low, middle)
+    assert values["settle_up_ns"] == pytest.approx(low * 1e9, rel=0.05)

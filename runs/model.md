@@ -35,28 +35,35 @@ each corner, predicts the same figures, and exits with 1 when a figure is more t
 ## Results
 
 Run on 2026-12-24 with the commands above on the redrawn core of *Drift and mismatch* (NM0
-w=4.6u l=1u, the Ibias1 source w=16u l=4u, the ramp capacitor 9.84 um by 10 um, each a single
-finger), with device tables of format 5 and the latch timing of 2026-12-24, on cells extracted
-with wire resistance (parasitics "rc"):
+w=4.6u l=1u in two fingers, the Ibias1 source w=16u l=4u in four fingers like the trim's diode
+that it copies, the ramp capacitor 9.84 um by 10 um), with device tables of format 5 and the
+latch timing of 2026-12-24, on cells extracted with wire resistance (parasitics "rc"). The
+model reads every device of a row at the width of one of its fingers:
 
 | Corner | Figure | Model | ngspice | Error |
 |---|---|---|---|---|
-| tt | Vgs0 | 0.3291 V | 0.3292 V | −0.02 % |
-| tt | t_cmp | 2.533 ns | 2.569 ns | −1.41 % |
-| tt | Half period | 15.50 ns | 15.45 ns | +0.36 % |
-| tt | Core supply current | 21.13 uA | 20.85 uA | +1.34 % |
-| slow_hot | Vgs0 | 0.3301 V | 0.3302 V | −0.03 % |
-| slow_hot | t_cmp | 2.853 ns | 2.940 ns | −2.94 % |
-| slow_hot | Half period | 16.28 ns | 16.21 ns | +0.44 % |
-| slow_hot | Core supply current | 20.24 uA | 20.41 uA | −0.84 % |
-| fast_cold | Vgs0 | 0.3130 V | 0.3130 V | −0.02 % |
-| fast_cold | t_cmp | 2.321 ns | 2.327 ns | −0.26 % |
-| fast_cold | Half period | 14.40 ns | 14.35 ns | +0.32 % |
-| fast_cold | Core supply current | 23.56 uA | 22.80 uA | +3.34 % |
+| tt | Vgs0 | 0.3402 V | 0.3402 V | −0.00 % |
+| tt | t_cmp | 2.501 ns | 2.502 ns | −0.08 % |
+| tt | Half period | 15.92 ns | 15.65 ns | +1.75 % |
+| tt | Core supply current | 20.79 uA | 20.53 uA | +1.27 % |
+| slow_hot | Vgs0 | 0.3429 V | 0.3429 V | −0.01 % |
+| slow_hot | t_cmp | 2.819 ns | 2.862 ns | −1.51 % |
+| slow_hot | Half period | 16.76 ns | 16.45 ns | +1.90 % |
+| slow_hot | Core supply current | 19.90 uA | 20.08 uA | −0.89 % |
+| fast_cold | Vgs0 | 0.3224 V | 0.3224 V | +0.00 % |
+| fast_cold | t_cmp | 2.293 ns | 2.272 ns | +0.96 % |
+| fast_cold | Half period | 14.75 ns | 14.52 ns | +1.65 % |
+| fast_cold | Core supply current | 23.18 uA | 22.52 uA | +2.94 % |
 
-Every figure is within the 5 % limit at every corner. The goal of 2 % is met by Vgs0 and the
-half period everywhere, and missed by t_cmp at slow_hot (−2.9 %) and by the current at
-fast_cold (+3.3 %).
+Every figure is within the 5 % limit at every corner. The goal of 2 % is met by Vgs0, t_cmp
+and the half period everywhere, and missed by the current at fast_cold (+2.9 %).
+
+The same run with NM0 and the Ibias1 source drawn as single fingers (and single-finger bench
+diodes) gave t_cmp within 2.9 %, the half period within 0.4 % and the current within 3.3 %.
+On the schematic, the single fingers moved f(16) at tt from 32.34 MHz to 30.63 MHz (drift
+bench at 27 °C and 1.20 V, on the cells of commits 3247469 and ac1557a), because the kit's devices carry a different current per width at
+2.3 um and 4 um than at 4.6 um and 16 um, and a source that is not drawn like its diode
+copies it with that error. The design keeps the fingers.
 
 ### The gate-drain capacitances
 
@@ -68,9 +75,9 @@ with Q at 0.6 V and reads its operating point; run at tt on the schematic with
 
     signoff sim signoff/characterise.toml gate_drain --corner tt --schematic
 
-it gave a gate capacitance of 11.99 fF with RAMP at 0 V, of which the gate-drain part was the
-2.60 fF overlap and 0.01 aF of channel; with RAMP at 0.33 V the overlap was 2.70 fF and the
-channel part 0.02 fF. Half the off gate capacitance, 6.0 fF, is mostly the
+it gave a gate capacitance of 11.30 fF with RAMP at 0 V, of which the gate-drain part was the
+2.14 fF overlap and 0.01 aF of channel; with RAMP at 0.33 V the overlap was 2.25 fF and the
+channel part 0.02 fF. Half the off gate capacitance, 5.7 fF, is mostly the
 gate-to-bulk charge and no gate-drain coupling. The tables now also hold cgd_w, the PSP
 channel part plus the overlap, and the model reads it at the trip for NM0 and at the
 threshold for the inverter. The current also lacked the charge of the OUT node beyond its
@@ -122,8 +129,9 @@ simulated figures, up to the redrawn core, whose steps were run against its own.
 | Width axis in the tables | −4.1 % | −6.0 % | −2.5 % | −1.1 % |
 | Each bench's own bias diodes | −5.2 % | −7.0 % | −3.8 % | −1.1 % |
 | Q-OUT coupling of the inverter | −1.6 % | −3.6 % | +0.3 % | −0.6 % |
-| Redrawn core (NM0 w=4.6u), same model | +9.2 % | +6.6 % | +11.8 % | +2.3 % |
+| Redrawn core (NM0 w=4.6u, single fingers), same model | +9.2 % | +6.6 % | +11.8 % | +2.3 % |
 | Gate-drain capacitances from the tables, whole OUT charge | −1.4 % | −2.9 % | −0.3 % | +0.4 % |
+| NM0 and the Ibias1 source in fingers, read per finger | −0.1 % | −1.5 % | +1.0 % | +1.9 % |
 
 The width axis and the bench diodes together took Vgs0 from +1.4 % to −0.01 %.
 
