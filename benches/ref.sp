@@ -1,14 +1,18 @@
 osc_ref start-up, current, READY and enable
 
-.param tstop=7.5u
+* READY comes up to 1.34 us after EN at the slowest crossing of the specification's ranges
+* (ff, res wcs, 125 C, 1.32 V), so each event has 2 us or more after the one before. The run
+* ends 1.95 us after the short drop of EN: a READY slower than that leaves its rise after the
+* drop unfound, and so does a restart that the drop cut short.
+.param tstop=9.5u
 .param t_on=0.5u
-.param t_off=3.5u
-.param t_back=4.5u
-.param t_blip=5.5u
+.param t_off=4.5u
+.param t_back=5.5u
+.param t_blip=7.5u
 .param blip=50n
 .param edge=1n
-.param t_step=2u
-.param t_unstep=2.7u
+.param t_step=3u
+.param t_unstep=3.7u
 .param vstep={vdd < 1.2 ? 0.04 : -0.04}
 .csparam t_on={t_on}
 .csparam t_off={t_off}

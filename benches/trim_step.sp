@@ -1,7 +1,8 @@
 osc_trim settling after code steps and after EN falls
 
-* The MSB step is the largest: 15 legs leave S1 and 16 others join it. Ibias1 is copied into
-* the middle of the ramp by a source of osc_cmc's size, and its settling is taken to 0.1 % of
+* The MSB step is the largest: 15 legs leave S1 and 16 others join it. VB1 and VB2 carry the
+* sources of both osc_cmc halves, as in osc32m. Ibias1 of one half is copied into the middle of
+* the ramp by a source of osc_cmc's size, and its settling is taken to 0.1 % of
 * the value at the end of each code's hold. The reference still creeps by about 0.1 % a
 * microsecond 3 us after EN at slow_hot, so the first step waits 3.4 us, and a hold whose last
 * 0.5 us still moves by 0.05 % counts as not settled.
@@ -31,6 +32,11 @@ xp1 r1 vb1 vdd vdd sg13_lv_pmos w=16u l=4u ng=4
 vr1 r1 0 0.2
 xp2 r2 vb2 vdd vdd sg13_lv_pmos w=4u l=2u
 vr2 r2 0 0.6
+* the other half's sources
+xp1b r1b vb1 vdd vdd sg13_lv_pmos w=16u l=4u ng=4
+vr1b r1b 0 0.2
+xp2b r2b vb2 vdd vdd sg13_lv_pmos w=4u l=2u
+vr2b r2b 0 0.6
 
 .option method=gear
 .tran 1n {tstop} 0 2n

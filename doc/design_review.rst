@@ -23,18 +23,20 @@ First review
      - Q carries only NM0, the Ibias2 source and the inverter gate
        (``tests/test_netlist.py::test_no_resistor_on_q``). The trip bench on the extracted
        osc_cmc at 1.08, 1.20 and 1.32 V and at the Ibias2 of codes 0, 16 and 31
-       (``runs/trip.md``, ``make trip``). At tt the trip moves by at most 0.41 % with the
-       supply and rises from 0.395 V to 0.412 V to 0.426 V with the code, and every corner
-       stays under 0.46 %. The report reader is tested in ``tests/test_reports.py``. The
+       (``runs/trip.md``, ``make trip``). With NM0 at 4.6/1, at tt the trip moves by at most
+       0.52 % with the supply and rises from 0.328 V to 0.340 V to 0.351 V with the code. The
+       other corners were run on the first design, with NM0 at 2/1, and stayed under 0.46 %. The report reader is tested in ``tests/test_reports.py``. The
        trim bench at fast_cold and code 0 is not built yet.
      - partly shown
    * - R2
      - The model put the trip and the comparator delay in the wrong place.
      - The model trips at Vgs0 with Q at the inverter threshold, and t_cmp is Q slewing
-       from its resting level until OUT passes VDD/2. Against the extracted cells at tt,
-       slow_hot and fast_cold, Vgs0 is within 0.01 %, t_cmp within 3.6 %, the half period
-       within 0.6 % and the core current within 3.1 % (``runs/model.md``, ``make compare``,
-       run in CI). The closed-form t_cmp and ramp cases are in ``tests/test_model.py``. The
+       from its resting level until OUT passes VDD/2. NM0's gate-drain coupling comes from the
+       tables' overlap and channel parts, and the output's whole charge is counted. Against
+       the extracted cells at tt, slow_hot and fast_cold, Vgs0 is within 0.01 %, t_cmp within
+       1.51 %, the half period within 1.90 % and the core current within 2.94 %
+       (``runs/model.md``, ``make compare``, run in CI on commit 2d17368, whose comparator
+       cells are those of the commit after it). The closed-form t_cmp and ramp cases are in ``tests/test_model.py``. The
        specification's model rows need the top cell (``osc32m:spec:model_freq``).
      - shown on the core
    * - R3
@@ -58,12 +60,15 @@ First review
    * - R5
      - Threshold and temperature terms cancel only when MR is a scaled copy of NM0, and
        the density offset that nulls the slope makes the frequency follow the MOS corner.
-     - MR is a scaled copy of NM0 with the same 1 um length at the same current density in
-       the design point (``cells/osc_ref.spice``), and the reference bench shows MR's gate at
-       0.426 V on the extracted cell against NM0's trip of 0.412 V at tt (``runs/ref.md``,
-       ``runs/trip.md``). The drift bench on the schematic gives 7.4 % to 13.7 % against 3 %,
-       worst at 125 °C and 1.08 V (``runs/drift.md``), with the comparator delay at 17.6 % of
-       the half period (``miss:delay_share``). The tool's choice of density is not built yet.
+     - MR is 2/4 and NM0 4.6/1, so they no longer share a length. MR went to 4 um to lower
+       the reference's mismatch (from 2.13 % to 1.60 % sigma at slow_hot, ``runs/ref.md``),
+       and NM0 to 4.6 um to set the density ratio that nulls the ramp's temperature slope at
+       tt. The drift bench on the schematic now gives 0.64 % to
+       1.12 % over the five corners against 3 %, worst at slow_hot (``runs/drift.md``). The
+       price is the second half of the finding: at 27 °C and 1.20 V the frequency lies −9.8 %
+       and +12.6 % from tt at slow_hot and fast_cold in the mirror testbench, against −5.7 %
+       and +6.6 % with MR 0.5/1 and NM0 2/1 (``runs/mismatch.md``, ``miss:process_spread``).
+       The tool's choice of density is not built yet.
      - open
    * - R6
      - Mismatch at the MSB step breaks the calibration.
@@ -72,10 +77,12 @@ First review
        calculation): 0.5 um by 32 um units meet 0.1 LSB at every corner (0.095 LSB at
        fast_cold). They stand in common-centroid order with two dummies at each end and dummy
        stripes above and below, in a closed ptap1 ring, which ``ready-ramp check-array`` checks
-       and two sign-off faults test (``tests/test_rules.py``). Over 30 seeds the MSB step
-       spreads by 0.068 LSB at tt, 0.058 LSB at slow_hot and 0.078 LSB at fast_cold in the mirror
-       testbench, and by 0.078 LSB at tt in the trim testbench, where every sample is monotonic
-       with its largest step at most 1.184 % (``runs/trim_mc.md``).
+       and two sign-off faults test (``tests/test_rules.py``). With the cascoded, steered
+       mirror, over 30 seeds the MSB step spreads by 0.077 LSB at tt, 0.064 LSB at slow_hot
+       and 0.093 LSB at fast_cold in the mirror testbench, and every sample is monotonic
+       (``runs/trim_mirror.md``). The trim testbench over 30 seeds at tt, run on the first
+       mirror, gave 0.078 LSB with every sample monotonic and its largest step at most
+       1.184 % (``runs/trim_mc.md``).
      - shown on the schematic
    * - R7
      - The last step of the calibration and its counting budget had no margin.
@@ -232,9 +239,13 @@ below were checked against the schematic, and the design was changed for each of
      - The start-up pull-up MSL keeps sourcing into MSS once X is low, 0.73 uA at ss, 125 °C
        and 1.08 V and up to 2.27 uA at ff, −40 °C and 1.32 V.
      - low
-     - Kept, because a weaker pull-up hands over earlier (B1) and switching it off with READY
-       would leave a collapsed reference to restart only through EN. The current is part of
-       osc_ref's supply current in ``runs/ref.md`` and of the oscillator's idd.
+     - Kept, because switching it off with READY would leave a collapsed reference to restart
+       only through EN. Since B7 MSL is 0.3/20, which also cuts this current: at fast_cold
+       osc_ref drew 9.41 uA of its own on the schematic with MSL at 0.3/8 (a ``signoff sim``
+       run of the ref testbench on commit 2d17368) and draws 8.03 uA extracted with MSL at
+       0.3/20, and READY still rises with
+       the current within 0.97 % of its final value at every corner (``runs/ref.md``). The
+       current is part of the oscillator's idd.
      - accepted
    * - B6
      - The positive local loop VP, MPB, D, MG is weaker than the main loop by gm(MR)·R, which
@@ -245,6 +256,36 @@ below were checked against the schematic, and the design was changed for each of
        reference is part of the untrimmed spread that the next sizing step brings under
        0.7 %.
      - open
+   * - B7
+     - With MR at 2/4 and the layout's parasitics, osc_ref at fast_cold did not settle: the
+       start-up kicked D so hard that G overshot to 0.78 V, the loop rang, G's undershoots
+       turned MSS off, X rose within 20 ns through the pull-up MSL and MSD kicked again, a
+       cycle of about 105 ns. The ref testbench printed no READY restart, and osc_ref and
+       osc_trim together held VP swinging from 0.64 V to 0.90 V in the trim step testbench.
+       The loop itself was not unstable: broken at MG's gate on the same extracted cell, it
+       had 40 dB of DC gain and 58° of phase margin at 3.2 MHz (a probe outside the project).
+     - high
+     - MSD lengthened from 0.5 um to 4 um, so its kick is gentler, and MSL from 8 um to 20 um,
+       so X rises slowly and a short undershoot of G no longer restarts it. Each change alone
+       ended the cycle on the extracted cell; with both, G overshoots to 0.55 V once and settles.
+       The ref testbench now settles and restarts at every corner and crossing on the extracted
+       cell (``runs/ref.md``), and trim_step and trim_off print their figures at fast_cold. The
+       start-up to the first settled period grew from 1.35 us to 1.55 us at slow_hot, under the
+       2 us of the stretch row.
+     - fixed
+   * - B8
+     - READY's own edge moved the reference current by up to 8.7 % for about 50 ns, and by
+       2.2 % to 3.1 % at the moment READY crossed VDD/2, past the 3 % of ref_ready at ff, res
+       wcs, 125 °C and 1.32 V. The slow inverter's output TB ran on the channel track next to
+       VP's (3.8 fF) and G's (2.6 fF). With those couplings taken out of the extracted netlist,
+       the kick fell to 0.4 %, so it was the wiring and not the devices.
+     - medium
+     - The layout keeps a free track between the loop's nodes VP, G and D and the switching
+       nodes T, TB, READY and X wherever their spans overlap
+       (``tests/test_layout.py::test_ref_loop_tracks_are_not_next_to_the_timer`` and the
+       track assignment cases beside it). The current at READY now stands within 1.09 % of
+       its final value at every corner and crossing (``runs/ref.md``).
+     - fixed
 
 Cases after the first landing
 -----------------------------

@@ -98,6 +98,8 @@ class Cell:
     capacitors: list = field(default_factory=list)
     resistors: list = field(default_factory=list)
     instances: list = field(default_factory=list)
+    # pairs of net groups whose channel tracks must not be neighbours (layout.rows._assign)
+    apart: list = field(default_factory=list)
 
     def nets(self):
         names = set(self.ports)
@@ -199,7 +201,10 @@ def osc_ref(point):
     nodes = ["G"] + [f"R{index}" for index in range(1, count)] + ["VSS"]
     resistors = [Resistor(f"R{index}", resistor["w"], resistor["l"], nodes[index], nodes[index + 1])
                  for index in range(count)]
-    return Cell("osc_ref", ["VDD", "VSS", "EN", "VP", "READY"], folded(stacks), resistors=resistors)
+    # TB's edge kicked the load current by 8.7 % through 3.8 fF to VP and 2.6 fF to G on
+    # neighbouring tracks, so the loop's nodes keep a free track from the timer's and start-up's
+    apart = [(("VP", "G", "D"), ("T", "TB", "READY", "X"))]
+    return Cell("osc_ref", ["VDD", "VSS", "EN", "VP", "READY"], folded(stacks), resistors=resistors, apart=apart)
 
 
 TRIM_BITS = 5

@@ -171,3 +171,61 @@ def test_port_without_terminal_fails(point):
     row = rows.place(layout, cell, description)
     with pytest.raises(rows.RouteError, match="SPARE"):
         rows.route(row)
+
+
+# Tracks kept apart. TRACK_SPACE is 260 nm, so spans 300 nm apart do not share a track.
+SPANS = {"A": (0, 5000), "B": (0, 4000), "C": (4300, 9000)}
+
+
+def test_tracks_without_apart_stay_neighbours():
+    track_of, count = rows._assign(SPANS)
+    assert track_of == {"B": 0, "A": 1, "C": 0}
+    assert count == 2
+
+
+@pytest.mark.parametrize("apart", [[(("A",), ("B",))], [(("B",), ("A",))]])
+def test_apart_nets_leave_a_free_track(apart):
+    # either order of the pair: A may not lie next to B, so it skips track 1 for track 2
+    track_of, count = rows._assign(SPANS, apart)
+    assert track_of == {"B": 0, "A": 2, "C": 0}
+    assert count == 3
+
+
+@pytest.mark.parametrize("start, tracks", [(4270, {"B": 0, "C": 0}), (4250, {"B": 0, "C": 2})])
+def test_apart_nets_end_to_end(start, tracks):
+    # B ends at 4000 nm. C starting 270 nm later, past TRACK_SPACE, shares B's track; 250 nm later it
+    # counts as overlapping B, cannot follow it on its track and skips the neighbouring one
+    track_of, _ = rows._assign({"B": (0, 4000), "C": (start, 9000)}, [(("B",), ("C",))])
+    assert track_of == tracks
+
+
+def test_ref_loop_tracks_are_not_next_to_the_timer(point):
+    description = cells.osc_ref(point)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    pcells.register(kit.kit(point["kit"])["path"])
+    row = rows.place(layout, layout.create_cell("probe"), description)
+    rows.route(row)
+    checked = 0
+    for channel, heights in row.tracks.items():
+        spans = row.spans[channel]
+        for quiet in ("VP", "G", "D"):
+            for loud in ("T", "TB", "READY", "X"):
+                if quiet not in heights or loud not in heights:
+                    continue
+                (left, right), (start, end) = spans[quiet], spans[loud]
+                if start < right + rows.TRACK_SPACE and left < end + rows.TRACK_SPACE:
+                    checked += 1
+                    assert abs(heights[quiet] - heights[loud]) > rows.TRACK_PITCH, (channel, quiet, loud)
+    assert checked > 0
+
+
+def test_apart_net_not_in_the_row_fails(point):
+    description = cells.osc_ref(point)
+    description.apart.append((("VP",), ("NOSUCH",)))
+    layout = db.Layout()
+    layout.dbu = 0.001
+    pcells.register(kit.kit(point["kit"])["path"])
+    row = rows.place(layout, layout.create_cell("probe"), description)
+    with pytest.raises(rows.RouteError, match="NOSUCH"):
+        rows.route(row)

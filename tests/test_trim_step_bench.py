@@ -25,9 +25,10 @@ def test_settling_against_the_time_constant(root, cases, tmp_path, name, tau):
     assert values["settle_up_ns"] == pytest.approx(tau * math.log(50 / 5.0) * 1e9, rel=0.05)
     assert values["settle_down_ns"] == pytest.approx(tau * math.log(50 / 4.95) * 1e9, rel=0.05)
     assert values["settle_ns"] == max(values["settle_up_ns"], values["settle_down_ns"])
-    # At code 15 the supply carries the stub's 4·4.95 uA, Ibias1 (4.95 uA) and Ibias2 (9 uA). Ibias1
-    # and Ibias2 stop with EN, and the stub's part falls under 1 % of the total after tau·ln(share / 1 %).
-    running = 4 * 4.95e-6 + 4.95e-6 + 9e-6
+    # At code 15 the supply carries the stub's 4·4.95 uA and Ibias1 (4.95 uA) and Ibias2 (9 uA) of
+    # both halves. Ibias1 and Ibias2 stop with EN, and the stub's part falls under 1 % of the total
+    # after tau·ln(share / 1 %).
+    running = 4 * 4.95e-6 + 2 * (4.95e-6 + 9e-6)
     assert values["idd_run_ua"] == pytest.approx(running * 1e6, rel=1e-2)
     assert values["off_ns"] == pytest.approx(tau * math.log(4 * 4.95e-6 / (0.01 * running)) * 1e9, rel=0.05)
 

@@ -54,6 +54,8 @@ class Row:
     placed: list = field(default_factory=list)
     reserved: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
+    spans: dict = field(default_factory=dict)
+    apart: list = field(default_factory=list)
 
     def shape(self, layer, left, bottom, right, top):
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.Box(left, bottom, right, top))
@@ -135,7 +137,7 @@ def _place_tap(row, name, net, x, size):
 
 def place(layout, cell, description):
     """Place the taps and every stack of DESCRIPTION in one row; return the Row."""
-    row = Row(layout, cell, list(description.ports))
+    row = Row(layout, cell, list(description.ports), apart=list(description.apart))
     x = _place_tap(row, "ptap1", "VSS", 0, 0.78) + GAP
     nmos = [stack for stack in description.stacks if stack.kind == "nmos"]
     pmos = [stack for stack in description.stacks if stack.kind == "pmos"]
@@ -188,20 +190,33 @@ def _columns(row):
     return crossing
 
 
-def _assign(intervals):
-    """Left-edge track assignment; INTERVALS maps net to (left, right)."""
-    ends = []
+def _assign(intervals, apart=()):
+    """Left-edge track assignment; INTERVALS maps net to (left, right).
+
+    APART holds pairs of net groups that must not lie on neighbouring tracks where their spans
+    overlap, so that a switching net does not couple into a quiet one along a shared run. Such a
+    net moves to a further track, which leaves a free track between the two.
+    """
+    def clash(net, other):
+        return any((net in one and other in two) or (net in two and other in one) for one, two in apart)
+
+    tracks = []
     track_of = {}
     for net, (left, right) in sorted(intervals.items(), key=lambda item: item[1]):
-        for index, end in enumerate(ends):
-            if left >= end + TRACK_SPACE:
-                ends[index] = right
+        index = 0
+        while True:
+            if index == len(tracks):
+                tracks.append([])
+            fits = not tracks[index] or left >= tracks[index][-1][2] + TRACK_SPACE
+            near = [item for side in (index - 1, index + 1) if 0 <= side < len(tracks) for item in tracks[side]]
+            quiet = not any(clash(net, other) and start < right + TRACK_SPACE and left < end + TRACK_SPACE
+                            for other, start, end in near)
+            if fits and quiet:
+                tracks[index].append((net, left, right))
                 track_of[net] = index
                 break
-        else:
-            ends.append(right)
-            track_of[net] = len(ends) - 1
-    return track_of, len(ends)
+            index += 1
+    return track_of, len(tracks)
 
 
 def _intervals(points):
@@ -232,6 +247,9 @@ def route(row):
     if missing:
         raise RouteError(f"ports with no terminal in the row: {', '.join(missing)}")
     row.terminals = [t for t in row.terminals if t.net in nets]
+    unknown = sorted({net for pair in row.apart for group in pair for net in group} - set(nets))
+    if unknown:
+        raise RouteError(f"nets to keep apart that the row does not route: {', '.join(unknown)}")
     crossing = _columns(row)
 
     # lay tracks in each channel
@@ -243,12 +261,13 @@ def route(row):
                 points.setdefault(terminal.net, []).append(terminal.x)
         for net, column in crossing.items():
             points.setdefault(net, []).append(column)
-        rails[channel] = (_intervals(points), *_assign(_intervals(points)))
+        rails[channel] = (_intervals(points), *_assign(_intervals(points), row.apart))
 
     top = max(t.y for t in row.terminals if t.channel == "upper") + 300 + TRACK_PITCH // 2
     lower_y = {net: -(TRACK_PITCH + TRACK_PITCH * index) for net, index in rails["lower"][1].items()}
     upper_y = {net: top + TRACK_PITCH * index for net, index in rails["upper"][1].items()}
     row.tracks = {"lower": lower_y, "upper": upper_y}
+    row.spans = {channel: rails[channel][0] for channel in rails}
 
     for channel, heights in row.tracks.items():
         intervals = rails[channel][0]

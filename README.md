@@ -29,7 +29,7 @@ is Ibias1/(2·C·Vgs0).
 | `osc_cmc` | One comparator half: Ibias1 and Ibias2 PMOS sources, ramp cap_cmim, reset switch, NM0, output inverter | drawn, DRC, LVS and extraction pass |
 | `osc_latch` | NOR SR latch with enable gating and the CLK buffer | drawn, DRC, LVS and extraction pass |
 | `osc_ref` | MR's gate-source voltage across R_ref, a loop closed through MG with one gate-source voltage and one saturation voltage a branch, start-up, enable and a delayed READY | drawn, DRC, LVS and extraction pass |
-| `osc_trim` | Regulated-cascode mirror with the 5-bit trim array | drawn, DRC, LVS and extraction pass |
+| `osc_trim` | NMOS mirror with a replica-biased cascode, the 5-bit trim array of steered legs, the untrimmed copy for Ibias2, PMOS diodes for VB1 and VB2, and EN | drawn, DRC, LVS and extraction pass |
 | `osc32m` | Top cell | schematic only |
 
 ### Ports of the cells
@@ -47,6 +47,7 @@ is Ibias1/(2·C·Vgs0).
 | osc_ref | VP | Gate voltage of the reference's PMOS mirror, from which the trim takes its currents |
 | osc_ref | EN | High enables the reference; it must stay low until VDD has reached 1.08 V |
 | osc_ref | READY | High once the reference current has settled, low while EN is low |
+| osc_trim | EN | High enables the mirror; low pulls NG and the cascode gate to VSS and VB1 and VB2 to VDD |
 | osc_trim | TRIM0 to TRIM4 | Trim code, TRIM4 the MSB; a higher code gives a higher frequency |
 | osc_trim | VB1, VB2 | Gate voltages of the Ibias1 and Ibias2 sources, from PMOS diodes |
 
@@ -64,7 +65,11 @@ osc_cmc is placed below its channel, with the ramp node on the top plate. The 16
 of osc_ref's R_ref sit side by side in their own ptap1 guard ring below its channel, and a PMOS
 group longer than 19 um gets a second ntap1 so that no PMOS is more than 20 um from a well tie
 (LU.a). Every port is labelled on Metal2. The ntap1 PCell draws an nBuLay that the kit's deck finds too narrow
-once the well is merged (NBL.a), so that layer is removed from the drawn cell.
+once the well is merged (NBL.a), so that layer is removed from the drawn cell. Tracks are given
+left to right, each net to the lowest free track, except that a cell may name nets that must
+not run on neighbouring tracks: osc_ref keeps a free track between its loop's nodes VP, G and D
+and the switching nodes T, TB, READY and X, because TB next to VP and G kicked the reference
+current by 8.7 % when READY rose (runs/ref.md).
 
 osc_trim has its switches, regulation amplifiers, cascodes and PMOS devices in such a row, and
 every long NMOS of the mirror in a trim array below the row's lower channel, inside one ptap1
@@ -148,21 +153,22 @@ areas in the figures are the bounding boxes of the drawn cells.
 
 ## osc32m at each corner
 
-These figures are of the whole osc32m on the schematic at mid-code 16, because the top cell
-has no layout yet. A figure marked as a miss breaks a row of the specification.
+These figures are of the whole osc32m on the schematic at mid-code 16, at each corner's own
+temperature and supply, because the top cell has no layout yet. Run on 2026-12-24 on the
+design of the commit after 2d17368.
 
 | Corner | Frequency | Duty cycle | Supply current | Start-up | Drift, −40 to 125 °C and 1.08 to 1.32 V | Frequency and supply current at code 31 |
 |---|---|---|---|---|---|---|
-| tt | 32.15 MHz | 49.69 % | 41.1 uA | 1.14 us | 9.0 %, miss | 36.58 MHz, 44.1 uA |
-| slow_hot | 28.24 MHz | 49.58 % | 37.7 uA | 1.49 us | 7.0 %, miss | 32.14 MHz, 40.4 uA |
-| fast_cold | 35.80 MHz | 49.77 % | 44.8 uA | 0.96 us | 13.9 %, miss | 40.57 MHz, 47.8 uA |
-| sf_cap_wcs | 30.38 MHz | 49.73 % | 44.1 uA | 1.12 us | 7.2 %, miss | 34.71 MHz, 47.3 uA |
-| fs_cap_bcs | 34.18 MHz | 49.66 % | 38.3 uA | 1.15 us | 11.6 %, miss | 38.74 MHz, 41.1 uA |
+| tt | 32.32 MHz | 49.68 % | 35.9 uA | 1.11 us | 0.66 % | 36.76 MHz, 37.9 uA |
+| slow_hot | 29.07 MHz | 49.56 % | 31.8 uA | 1.55 us | 1.12 % | 33.06 MHz, 33.5 uA |
+| fast_cold | 36.00 MHz | 49.77 % | 40.1 uA | 0.92 us | 1.10 % | 40.75 MHz, 42.7 uA |
+| sf_cap_wcs | 30.26 MHz | 49.72 % | 37.8 uA | 1.09 us | 0.64 % | 34.58 MHz, 40.0 uA |
+| fs_cap_bcs | 34.69 MHz | 49.64 % | 34.3 uA | 1.13 us | 0.79 % | 39.28 MHz, 35.9 uA |
 | Limit | 30 to 34 MHz at tt | 45 to 55 % | | 2 us (stretch) | 3 % | 80 uA |
-| Run | runs/osc_schematic.md | runs/osc_schematic.md | runs/osc_schematic.md | runs/osc_schematic.md | runs/drift.md | runs/osc_schematic.md |
+| Run | runs/coverage.md | runs/coverage.md | runs/coverage.md | runs/coverage.md | runs/drift.md | runs/coverage.md |
 
 osc32m also starts at the two crossings that the rows startup_slow_cold and startup_fast_hot
-hold: in 1.07 us at ss, res wcs, −40 °C and 1.08 V, and in 1.40 us at ff, res bcs, 125 °C and
+hold: in 1.08 us at ss, res wcs, −40 °C and 1.08 V, and in 1.50 us at ff, res bcs, 125 °C and
 1.08 V (runs/ref.md).
 
 ## Sizing tool
@@ -198,9 +204,12 @@ yet, so its benches run on the schematic.
 | half, latch | One half's comparator delay and the latch's delays and charge, for the model | `make compare` |
 | ref | Start-up, current, supply step, enable and READY of osc_ref, extracted | every sign-off run (row ref_ready) |
 | ref_op | osc_ref's DC operating point started from either rail | every sign-off run (row ref_dc) |
+| trim_step | Ibias1's settling after the MSB step both ways, and the supply current after EN falls, on the extracted osc_ref and osc_trim with both halves' sources | every sign-off run (rows trim_settle and trim_off) |
 | osc | osc32m at mid-code: frequency, duty, current, start-up, stop and restart, also at two crossings | every sign-off run |
-| drift | osc32m at mid-code over −40, 27 and 125 °C and 1.08 to 1.32 V | every sign-off run |
+| drift | osc32m at mid-code over −40, 27 and 125 °C and 1.08 to 1.32 V, the first point 2.5 us after EN | every sign-off run |
 | trim | osc32m over all 32 codes, each held 1 us or 2 us | `signoff sim signoff/characterise.toml trim` |
+| mirror | DC currents of osc_ref and osc_trim at every code, with copies of the comparator's sources and NM0 | `signoff sim signoff/characterise.toml mirror` |
+| gate_drain | NM0's gate capacitances in osc_cmc at its trip, against the tables' gate-drain coupling | `signoff sim signoff/characterise.toml gate_drain` |
 
 The trim bench takes about 14 core-minutes a corner, so it is declared in
 signoff/characterise.toml, which includes the sign-off configuration, rather than in every
@@ -208,39 +217,46 @@ sign-off run. Its rows stay on the pending list until it fits.
 
 ## Figures so far
 
-The comparator cells are measured on their extracted netlists with bench bias currents. Each
-report in runs/ gives its command, and `make benches` repeats the tt runs. Areas are
-bounding boxes.
+The comparator cells are measured on their extracted netlists with bench bias currents, and
+osc_ref and osc_trim on theirs where the row says so. Each report in runs/ gives its command,
+and `make benches` repeats the tt runs of the comparator. Areas are bounding boxes.
 
 | Figure | Value | Run |
 |---|---|---|
-| osc_cmc area | 426 um² | `signoff run signoff/osc32m.toml` |
+| osc_cmc area | 870 um² | `signoff run signoff/osc32m.toml` |
 | osc_latch area | 376 um² | `signoff run signoff/osc32m.toml` |
-| osc_ref area | 2985 um² | `signoff run signoff/osc32m.toml` |
-| osc_trim area | 3528 um² | `signoff run signoff/osc32m.toml` |
-| Reference current into a trim-like load, over the five corners at 27 °C and 1.20 V | 2.37 uA to 2.82 uA, extracted | runs/ref.md |
-| Reference current from 1.08 V to 1.32 V | within 0.15 % at every corner and temperature | runs/ref.md |
-| Reference current sigma over 30 mismatch seeds | 2.13 % at slow_hot, 2.42 % at fast_cold, a miss | runs/ref.md |
-| READY after EN, and the current then against its final value | 0.52 us to 0.98 us, within 0.94 % at every corner, temperature, supply and crossing | runs/ref.md |
-| Trip voltage at code 16, tt, 1.20 V | 0.412 V | runs/trip.md |
-| Largest supply deviation of the trip, 1.08 V to 1.32 V | 0.41 % at tt, 0.45 % over the corners | runs/trip.md |
-| Core frequency at mid-code currents, tt | 29.3 MHz | runs/core.md |
-| Core duty cycle, tt | 49.5 % | runs/core.md |
-| Core supply current, tt | 19.4 uA | runs/core.md |
-| Simulation cost of the core, 0.05 ns step | 0.113 simulated us per core-second | runs/core.md |
+| osc_ref area | 3942 um² | `signoff run signoff/osc32m.toml` |
+| osc_trim area | 6411 um² | `signoff run signoff/osc32m.toml` |
+| Reference current into a trim-like load, five corners at 27 °C and 1.20 V | 2.09 uA to 2.40 uA, extracted | runs/ref.md |
+| Reference current from 1.08 V to 1.32 V | within 0.07 % at every corner and temperature | runs/ref.md |
+| Reference current sigma over 30 mismatch seeds | 1.60 % at slow_hot, 1.73 % at fast_cold | runs/ref.md |
+| READY after EN, and the current then against its final value | 0.55 us to 1.14 us, within 0.97 % at every corner, temperature and supply, and 1.09 % at the crossings | runs/ref.md |
+| Trim mirror gain over −40 to 125 °C and 1.08 to 1.32 V | within 1.54 % of its value at 27 °C and 1.20 V at every corner | runs/trim_mirror.md |
+| MSB step sigma over 30 mismatch seeds | 0.077 LSB at tt, 0.064 at slow_hot, 0.093 at fast_cold | runs/trim_mirror.md |
+| Ibias1 settling to 0.1 % after the MSB step, extracted | 116 ns to 143 ns, against the project's 100 ns, a miss | runs/trim_mirror.md |
+| Supply under 1 % of its running value after EN falls, extracted | 26 ns to 76 ns | runs/trim_mirror.md |
+| Trip voltage at code 16, tt, 1.20 V | 0.340 V | runs/trip.md, `make trip` |
+| Largest supply deviation of the trip at tt, 1.08 V to 1.32 V | 0.52 % | runs/trip.md, `make trip` |
+| Core frequency at mid-code currents, tt | 31.95 MHz | `make core` |
+| Core duty cycle, tt | 49.47 % | `make core` |
+| Core supply current, tt | 20.5 uA | `make core` |
+| Simulation cost of the core, 0.05 ns step | 0.053 simulated us per core-second with 8 other runs on the machine; 0.113 alone on the first design | `make core`, runs/core.md |
 | Core frequency sigma over 30 mismatch seeds | 0.62 % at slow_hot, 0.73 % at fast_cold | runs/core_mismatch.md |
 | t_cmp at tt | 2.46 ns, 14 % of the half period | runs/half.md |
 | Latch release delay at tt | 0.50 ns and 0.58 ns for the two toggles | runs/latch.md |
-| Model error, worst of tt, slow_hot and fast_cold, cells extracted with wire resistance | Vgs0 0.03 %, t_cmp 3.8 %, half period 0.6 %, current 3.1 % | runs/model.md |
+| Model error, worst of tt, slow_hot and fast_cold, cells extracted with wire resistance | Vgs0 0.01 %, t_cmp 1.51 %, half period 1.90 %, current 2.94 % | runs/model.md |
 | Table build, five corners | 152 s on 8 cores | runs/tables.md |
-| osc32m on the schematic at tt, code 16 | 31.6 MHz, 49.7 % duty, 37.7 uA, start-up 1.14 us | runs/osc_schematic.md |
-| Trim range on the schematic at tt | 26.86 MHz to 35.97 MHz, largest step 1.17 %, monotonic | runs/coverage.md |
-| f(31) at slow_hot on the schematic | 31.10 MHz, 1.82 % short of 31.68 MHz | runs/coverage.md |
-| Drift on the schematic | 7.0 % to 13.9 % over the corners, against 3 % | runs/drift.md |
+| osc32m on the schematic at tt, code 16 | 32.32 MHz, 49.68 % duty, 35.9 uA, start-up 1.11 us | runs/coverage.md |
+| Trim range on the schematic at tt, osc bench | 27.51 MHz to 36.76 MHz | runs/coverage.md |
+| Coverage on the schematic without mismatch | f(31) 4.4 % above 31.68 MHz at slow_hot, f(0) 4.7 % below 32.32 MHz at fast_cold | runs/coverage.md |
+| Ibias1/Vgs0 sigma at code 16 over 30 mismatch seeds, mirror testbench | 1.61 % at slow_hot, 2.02 % at fast_cold, against the 0.7 % of the whole untrimmed frequency, a miss | runs/trim_mirror.md, runs/mismatch.md |
+| Drift on the schematic | 0.64 % to 1.12 % over the corners, against 3 % | runs/drift.md |
 | Trim unit, 0.5 um by 32 um | MSB step spread 0.095 LSB at fast_cold, the worst corner, against 0.1 LSB | runs/trim_unit.md |
 
-The core runs below the 30 MHz to 34 MHz window at the first sizes, because extraction adds
-about 9 fF to each ramp node. Sizing sets the final currents and capacitors.
+The core bench feeds the extracted halves and latch from bench currents, not from osc_trim,
+so its frequency is not the oscillator's. The core bench's figures are of the cells of commit
+2d17368, which are those of the commit after it; runs/core.md describes the bench on the first
+design.
 
 ## Sign-off
 

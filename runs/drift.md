@@ -3,8 +3,8 @@
 The drift row compares the mid-code frequency at −40, 27 and 125 °C and 1.08, 1.20 and 1.32 V
 with the frequency at 27 °C and 1.20 V, at each corner's process, and allows 3 %. The testbench
 benches/drift.sp runs the whole osc32m schematic once at each temperature and steps the supply
-inside that run: 1.08 V until 2.0 us, 1.20 V until 2.8 us, then 1.32 V. It measures 10 periods
-after 1.55 us of start-up and 0.38 us after each step, and the post script
+inside that run: 1.08 V until 3.0 us, 1.20 V until 3.8 us, then 1.32 V. It measures 10 periods
+from 2.55 us, 2.5 us after EN, and from 0.38 us after each step, and the post script
 benches/drift_post.py takes the largest departure. A window whose first edge comes more than
 100 ns after it opens means that the oscillator was not yet running at that supply, and the post
 script then fails the run rather than report a frequency that mixes two supplies. The low and
@@ -20,7 +20,9 @@ The maximum step is 0.1 ns. Run at tt with `--at maxstep=0.05n`, the frequency a
 
 ## Results
 
-Run on 2026-12-24 on the schematic netlists, which took 4 minutes and 16 core-minutes for the
+The results below are the history of the design; the figures of the current design are the
+last section's. Run on 2026-12-24 on the schematic netlists of the first reference, with
+the supply steps at 2.0 us and 2.8 us and the first window at 1.55 us, which took 4 minutes and 16 core-minutes for the
 five corners:
 
 | Corner | f(27 °C, 1.20 V) | Drift | Worst point |
@@ -80,3 +82,56 @@ gain when its legs leave saturation. The mirror testbench at 125 °C (`signoff s
 signoff/characterise.toml mirror --schematic --corner tt,fast_cold --at temp=125`) puts S1 at
 0.153 V at tt and 0.111 V at fast_cold, and the gain from the reference current to Ibias1 then
 falls by 5.0 % and 12.4 % from its value at 27 °C.
+
+## With the cascoded trim mirror and NM0 widened
+
+Two changes of *Drift and mismatch* took the drift under the limit. The trim mirror's legs
+now hold their drains at NG through a cascode biased from a replica (see *Trim mirror*), so
+the gain from the reference current to Ibias1 stays within 1.3 % of its value at 27 °C and
+1.20 V over every corner, temperature and supply, where it fell by up to 12.4 % before. NM0
+went from 2 um to 4.6 um at 1 um length, which lowers its current density against MR's and
+with it the temperature slope of Vgs0, until the falling reference current and the falling
+Vgs0 cancel in Ibias1/Vgs0 at tt. The ramp capacitor went from 10 um to 9.84 um wide to put
+f(16) at tt where both coverage margins are alike (*Trim coverage on the schematic*).
+
+The first window of the drift testbench now opens 2.5 us after EN rather than 1.5 us: with
+the gentler start-up of osc_ref (design review B7) the oscillator reaches 1 % of its settled
+period only after 1.55 us at slow_hot, and the 1.5 us window had read every corner's
+125 °C, 1.08 V point up to 0.4 % low while it was still settling. The supply steps and the
+other two windows moved by 1 us with it. Run on 2026-12-24 with
+
+    signoff sim signoff/osc32m.toml drift --schematic -j 5 --out runs/raw/drift > runs/raw/drift.txt
+
+on the schematic netlists of the working tree after commit 2d17368, the design that the next
+commit holds (5 runs, each about 5 minutes on one core):
+
+| Corner | f(27 °C, 1.20 V) | Drift | Worst point |
+|---|---|---|---|
+| tt | 32.34 MHz | 0.66 % | −40 °C, 1.08 V |
+| slow_hot | 29.35 MHz | 1.12 % | −40 °C, 1.32 V |
+| fast_cold | 36.08 MHz | 1.10 % | 125 °C, 1.20 V |
+| sf_cap_wcs | 30.30 MHz | 0.64 % | −40 °C, 1.08 V |
+| fs_cap_bcs | 34.78 MHz | 0.79 % | −40 °C, 1.08 V |
+
+Every corner is within the 3 % limit. The project's goal of ±1 % is met at tt, sf_cap_wcs and
+fs_cap_bcs, and missed at slow_hot (1.12 %) and fast_cold (1.10 %). All nine points, in MHz:
+
+| Corner | −40 °C, 1.08 V | −40 °C, 1.20 V | −40 °C, 1.32 V | 27 °C, 1.08 V | 27 °C, 1.20 V | 27 °C, 1.32 V | 125 °C, 1.08 V | 125 °C, 1.20 V | 125 °C, 1.32 V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 32.124 | 32.335 | 32.501 | 32.173 | 32.337 | 32.420 | 32.367 | 32.485 | 32.472 |
+| slow_hot | 29.242 | 29.508 | 29.674 | 29.079 | 29.346 | 29.476 | 29.071 | 29.263 | 29.300 |
+| fast_cold | 35.769 | 35.906 | 36.032 | 35.980 | 36.079 | 36.137 | 36.391 | 36.476 | 36.431 |
+| sf_cap_wcs | 30.106 | 30.319 | 30.422 | 30.124 | 30.299 | 30.388 | 30.314 | 30.400 | 30.397 |
+| fs_cap_bcs | 34.504 | 34.711 | 34.882 | 34.512 | 34.779 | 34.829 | 34.640 | 34.786 | 34.798 |
+
+From 1.08 V to 1.32 V the frequency rises by 0.1 % to 1.5 % at each temperature, most at
+slow_hot and −40 °C. At 1.20 V the temperature moves it by at most 0.46 % at tt, 0.55 % at
+slow_hot and 1.10 % at fast_cold. At fast_cold the frequency rises with temperature and at
+slow_hot it falls, so one density ratio cannot null both process corners; it is set for tt.
+The supply term lies in the trim mirror's PMOS diodes and sources, whose drain voltages follow
+VDD, and in the comparator delays. The same cells with the 1.5 us window, on the netlists of
+commit 3247469, gave 0.65 %, 1.16 %, 1.02 %, 0.59 % and 0.75 %.
+
+With NM0 and the Ibias1 source drawn as single fingers, which are not drawn like the trim's
+diode that the source copies (commit ac1557a), f(16) at tt fell to 30.63 MHz and the drift at
+fast_cold rose to 1.97 %; the design keeps the fingers.

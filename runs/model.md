@@ -137,7 +137,8 @@ The width axis and the bench diodes together took Vgs0 from +1.4 % to −0.01 %.
 
 ## Not compared yet
 
-The mirror headroom (model_headroom) has no bench, because the regulated-cascode mirror is not
-drawn yet. The cascode forms are tested against closed-form cases in tests/test_model.py
+The mirror headroom (model_headroom) has no bench. The model describes the thesis's
+regulated-cascode mirror, and the drawn trim mirror biases its cascode from a replica instead
+(*Trim mirror*), so the model's knee does not describe it yet. The cascode forms are tested against closed-form cases in tests/test_model.py
 only. The specification's model rows compare three sized designs on the top cell, which does
 not exist yet, so those rows stay pending.

@@ -12,12 +12,12 @@ mirror takes its currents from PMOS devices on VP.
 | Device | W/L (um) | Role |
 |---|---|---|
 | MPA, MPB, MPC | 2/2 PMOS | diode and mirror |
-| MR | 0.5/1 NMOS | reference device, a scaled copy of NM0 at its current density |
+| MR | 2/4 NMOS | reference device; NM0 is 4.6/1 (*Untrimmed frequency under mismatch*, attempt B1) |
 | MG | 1/4 NMOS | closes the loop from D to VP |
 | MC | 34/10 NMOS in 4 fingers, gate on D | dominant-pole capacitor |
 | MSS | 2/1 NMOS, gate G | pulls the start-up node X low once G is up |
-| MSL | 0.3/8 PMOS | weak pull-up of X while EN is high |
-| MSD, MSE | 1/0.5 and 1/0.13 NMOS | follower from VDD, gated by X and by EN, that lifts D at start-up |
+| MSL | 0.3/20 PMOS | weak pull-up of X while EN is high, slow enough that a short undershoot of G does not restart the start-up |
+| MSD, MSE | 1/4 and 1/0.13 NMOS | follower from VDD, gated by X and by EN, that lifts D at start-up |
 | MRC | 0.3/4 PMOS, gate VP | charges the READY delay node T with about a tenth of the current |
 | MCT | 10/2.5 NMOS, gate T | READY delay capacitor |
 | MTN, MTP, MTK | 0.5/2, 1/2 and 0.3/2 | slow inverter on T and the keeper that pulls T to VDD once it has tripped |
@@ -35,10 +35,14 @@ supply ramp, leakage through MSS holds X low and READY can rise below the supply
 ## Testbenches
 
 `benches/ref.sp` loads VP with a 2/2 PMOS into a 4/1 NMOS diode, like the trim's input, and
-measures the current in that load. EN rises at 0.5 us. At 2 us the supply steps by 40 mV
-towards 1.2 V, and back at 2.7 us. EN falls at 3.5 us, rises again at 4.5 us, and drops for
-50 ns at 5.5 us. The run uses gear integration, because the trapezoidal rule rang by 2 %
-between time steps on the load diode.
+measures the current in that load. EN rises at 0.5 us. At 3 us the supply steps by 40 mV
+towards 1.2 V, and back at 3.7 us. EN falls at 4.5 us, rises again at 5.5 us, and drops for
+50 ns at 7.5 us; the run ends at 9.5 us. READY comes up to 1.27 us after EN at the slowest
+crossing, so each event has 2 us after the one before, and a READY slower than 1.95 us leaves
+its last rise unfound. The run uses gear integration, because the trapezoidal rule rang by 2 %
+between time steps on the load diode. `tests/test_ref_bench.py` runs the deck on a behavioural
+osc_ref whose READY follows EN after 1.9 us, which prints every figure, and after 1.97 us,
+which prints none.
 
 | Figure | Definition |
 |---|---|
@@ -78,40 +82,41 @@ own, so that they run through the same extraction and models as the sign-off.
 ## Results at the corners
 
 Run on 2026-12-24 with the first command above, on osc_ref extracted with wire resistance
-from the layout of commit 83d6a72, at 27 °C and 1.20 V for tt, sf_cap_wcs and fs_cap_bcs and
-at the corner's own temperature and supply for slow_hot and fast_cold.
+from the layout that `python3 -m readyramp.cli layout` drew from the working tree after
+commit 2d17368 with MSD 1/4, MSL 0.3/20 and the loop's tracks kept apart, the design that
+the next commit holds. The corner's own temperature and supply are the rows below.
 
 | Corner | Load current | Own supply current | Settled to 2 % | READY | Current at READY | Standby |
 |---|---|---|---|---|---|---|
-| tt | 2.594 uA | 9.09 uA | 124 ns | 554 ns | 0.55 % | 1.5 nA |
-| slow_hot | 2.451 uA | 8.03 uA | 308 ns | 671 ns | 0.35 % | 13.9 nA |
-| fast_cold | 2.656 uA | 10.21 uA | 643 ns | 609 ns | 0.58 % | 1.1 nA |
-| sf_cap_wcs | 2.823 uA | 9.85 uA | 137 ns | 521 ns | 0.49 % | 1.2 nA |
-| fs_cap_bcs | 2.371 uA | 8.35 uA | 628 ns | 592 ns | 0.60 % | 2.5 nA |
+| tt, 27 °C, 1.20 V | 2.238 uA | 7.22 uA | 762 ns | 739 ns | 0.60 % | 1.6 nA |
+| slow_hot, 125 °C, 1.08 V | 2.003 uA | 6.26 uA | 1022 ns | 996 ns | 0.35 % | 13.9 nA |
+| fast_cold, −40 °C, 1.32 V | 2.385 uA | 8.03 uA | 714 ns | 638 ns | 0.97 % | 1.2 nA |
+| sf_cap_wcs, 27 °C, 1.20 V | 2.397 uA | 7.72 uA | 732 ns | 711 ns | 0.55 % | 1.2 nA |
+| fs_cap_bcs, 27 °C, 1.20 V | 2.085 uA | 6.74 uA | 789 ns | 768 ns | 0.67 % | 2.4 nA |
 
-ready_err_pct prints the size of the error only. At fast_cold and fs_cap_bcs the current is
-settled long before READY, and the later settling time comes from READY's own edge, which
-couples into G and VP through the wiring of the extracted cell (2.7 fF from TB to G and 3.8 fF
-from TB to VP) and moves the current by a little over 2 % for about 30 ns. The slow inverter on
-T was added to keep that kick small: with a minimum-length inverter the current stood 5.8 % off
-at READY at fast_cold.
+ready_err_pct prints the size of the error only. The current is settled long before READY;
+the later settling time comes from READY's own edge, which still moves the current by a few
+per cent for about 30 ns. Before the loop's tracks were kept apart from the timer's, TB ran
+next to VP (3.8 fF) and G (2.6 fF), and that kick reached 8.7 % and stood at 2.9 % when READY
+crossed VDD/2 at fast_cold (design review B8).
 
 ## Current over temperature and supply
 
 Load current in uA, extracted, from the same run:
 
-| Corner | −40 °C, 1.08 V | −40 °C, 1.32 V | 27 °C, 1.08 V | 27 °C, 1.20 V | 27 °C, 1.32 V | 125 °C, 1.08 V | 125 °C, 1.32 V |
-|---|---|---|---|---|---|---|---|
-| tt | 2.760 | 2.758 | 2.595 | 2.594 | 2.593 | 2.291 | 2.291 |
-| slow_hot | 2.855 | 2.851 | 2.711 | 2.709 | 2.708 | 2.451 | 2.450 |
-| fast_cold | 2.657 | 2.656 | 2.466 | 2.466 | 2.466 | 2.100 | 2.101 |
-| sf_cap_wcs | 2.979 | 2.975 | 2.825 | 2.823 | 2.822 | 2.544 | 2.543 |
-| fs_cap_bcs | 2.547 | 2.545 | 2.372 | 2.371 | 2.371 | 2.042 | 2.043 |
+| Corner | −40 °C, 1.08 V | −40 °C, 1.20 V | −40 °C, 1.32 V | 27 °C, 1.08 V | 27 °C, 1.20 V | 27 °C, 1.32 V | 125 °C, 1.08 V | 125 °C, 1.20 V | 125 °C, 1.32 V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.383 | 2.382 | 2.382 | 2.239 | 2.238 | 2.238 | 1.940 | 1.941 | 1.941 |
+| slow_hot | 2.391 | 2.391 | 2.390 | 2.263 | 2.262 | 2.262 | 2.003 | 2.003 | 2.003 |
+| fast_cold | 2.385 | 2.385 | 2.385 | 2.222 | 2.222 | 2.222 | 1.872 | 1.873 | 1.874 |
+| sf_cap_wcs | 2.532 | 2.531 | 2.531 | 2.397 | 2.397 | 2.397 | 2.120 | 2.121 | 2.121 |
+| fs_cap_bcs | 2.238 | 2.238 | 2.238 | 2.085 | 2.085 | 2.085 | 1.764 | 1.764 | 1.765 |
 
-The supply moves the current by at most 0.15 % from 1.08 V to 1.32 V (slow_hot at −40 °C). The
-first reference moved it by 5.2 % at ss with res wcs. From 27 °C to 125 °C the current falls by
-9.6 % to 14.8 %, with MR's gate-source voltage. The READY error stays under 0.94 % at all 45
-points, and the supply current of osc_ref under 11.1 uA.
+The supply moves the current by at most 0.07 % from 1.08 V to 1.32 V (fast_cold at 125 °C).
+From 27 °C to 125 °C the current falls by 11.5 % to 15.7 %, with MR's gate-source voltage,
+which the trim mirror carries to Ibias1 and NM0's falling Vgs0 cancels (*Drift on the
+schematic*). Over all 45 points the READY error stays under 0.97 %, READY comes 550 ns to
+1140 ns after EN, and osc_ref draws 5.6 uA to 8.4 uA of its own.
 
 ## Crossings
 
@@ -119,32 +124,40 @@ Run with the third command above.
 
 | Crossing | Load current | Settled to 2 % | READY | Current at READY | Standby |
 |---|---|---|---|---|---|
-| ss, res wcs, −40 °C, 1.08 V | 2.855 uA | 236 ns | 550 ns | 0.94 % | 0.2 nA |
-| ss, res wcs, −40 °C, 1.32 V | 2.851 uA | 595 ns | 560 ns | 0.90 % | 0.3 nA |
-| ss, res bcs, 125 °C, 1.08 V | 3.227 uA | 418 ns | 575 ns | 0.04 % | 13.9 nA |
-| sf, res bcs, 125 °C, 1.08 V | 2.948 uA | 334 ns | 569 ns | 0.11 % | 28.2 nA |
-| ff, res bcs, 125 °C, 1.08 V | 2.100 uA | 437 ns | 639 ns | 0.71 % | 126 nA |
-| ff, res wcs, 125 °C, 1.32 V | 1.549 uA | 1040 ns | 975 ns | 0.16 % | 138 nA |
-| ff, res bcs, −40 °C, 1.32 V | 2.656 uA | 643 ns | 609 ns | 0.58 % | 1.1 nA |
-| fs, res wcs, 125 °C, 1.32 V | 1.778 uA | 1010 ns | 952 ns | 0.30 % | 76 nA |
+| ss, res wcs, −40 °C, 1.08 V | 2.391 uA | 727 ns | 706 ns | 0.41 % | 0.1 nA |
+| ss, res wcs, −40 °C, 1.32 V | 2.390 uA | 808 ns | 728 ns | 0.65 % | 0.3 nA |
+| ss, res bcs, 125 °C, 1.08 V | 2.674 uA | 716 ns | 874 ns | 0.01 % | 13.9 nA |
+| sf, res bcs, 125 °C, 1.08 V | 2.475 uA | 693 ns | 865 ns | 0.00 % | 28.2 nA |
+| ff, res bcs, 125 °C, 1.08 V | 1.872 uA | 787 ns | 965 ns | 0.13 % | 126 nA |
+| ff, res wcs, 125 °C, 1.32 V | 1.360 uA | 1302 ns | 1274 ns | 1.09 % | 138 nA |
+| ff, res bcs, −40 °C, 1.32 V | 2.385 uA | 714 ns | 638 ns | 0.97 % | 1.2 nA |
+| fs, res wcs, 125 °C, 1.32 V | 1.523 uA | 1303 ns | 1275 ns | 0.94 % | 76 nA |
 
 At ss, res bcs, 125 °C and 1.08 V, where the reviewed schematic raised READY with the current
-3.7 % low (design review B1), the current is now 0.04 % off when READY rises. The current over
-the crossings spans 1.55 uA to 3.23 uA, which the trim and the calibration take up.
+3.7 % low (design review B1), the current is 0.01 % off when READY rises. The current over
+the crossings spans 1.36 uA to 2.67 uA, which the trim and the calibration take up. At ff
+with res wcs the READY delay reaches 1.27 us, which set the testbench's 2 us between events.
 
 ## Operating point from either rail
 
 With the fourth command above, the DC operating point lands on the working point from both
 rails at every corner, at −40, 27 and 125 °C and at 1.08 and 1.32 V: 60 solutions from
-2.042 uA to 2.979 uA of load current, none near zero. At the eight crossings, with the same
-temperatures and supplies, the 96 solutions span 1.545 uA to 3.626 uA.
+1.764 uA to 2.532 uA of load current, none near zero. At the eight crossings, with the same
+temperatures and supplies, the 96 solutions span 1.359 uA to 3.043 uA.
 
 ## Stability
 
-A supply step of 40 mV with a 1 ns edge kicks the load current by 4.9 % to 7.3 % through the
-gate capacitances, and the loop brings it back within 0.5 % of its new value in 17 ns to 57 ns
+A supply step of 40 mV with a 1 ns edge kicks the load current by 4.5 % to 6.6 % through the
+gate capacitances, and the loop brings it back within 0.5 % of its new value in 21 ns to 83 ns
 at every corner, temperature and supply of the grid and at every crossing, without ringing
-beyond that. At its new supply the current stands at most 0.15 % from its value before the step.
+beyond that. At its new supply the current stands at most 0.014 % from its value before the step.
+
+With MSD at 1/0.5 and MSL at 0.3/8, the extracted cell at fast_cold never settled: each
+undershoot of G after the start-up's kick let X rise and kick again, about every 105 ns
+(design review B7). The loop alone was not the cause. A probe outside the project broke it at
+MG's gate on that extracted cell and found 40 dB of DC gain and 58° of phase margin at
+3.2 MHz. The slower pull-up and the gentler follower end the cycle; the start-up's kick now
+overshoots G once, to 0.55 V at fast_cold, and settles.
 
 The reviewed schematic's loop gain, broken at MG's gate with the trim's load modelled on VP, had
 26 dB to 39 dB of DC gain and a phase margin of 62° to 85° over 90 crossings (design review,
@@ -156,23 +169,21 @@ capacitor may be placed on VP, and the top cell's extraction must hold VP's wiri
 
 Run with the second command above, 30 seeds at each corner:
 
-| Corner | Mean load current | Sigma | Sigma / mean | Range |
+| Corner | Mean load current | Sigma | Sigma / mean | READY error, largest |
 |---|---|---|---|---|
-| slow_hot | 2.450 uA | 0.052 uA | 2.13 % | 2.352 uA to 2.559 uA |
-| fast_cold | 2.657 uA | 0.064 uA | 2.42 % | 2.522 uA to 2.786 uA |
+| slow_hot | 2.002 uA | 0.032 uA | 1.60 % | 0.39 % |
+| fast_cold | 2.383 uA | 0.041 uA | 1.73 % | 1.08 % |
 
-READY rose with the current within 0.37 % at slow_hot and 0.61 % at fast_cold in every seed.
-The spread is three times what the untrimmed frequency may take in all (0.7 %), so the mirror
-and MR must be sized for matching (`miss:untrimmed_mismatch`).
+MR at 2/4 took the spread down from 2.13 % and 2.42 % with MR at 0.5/1. The oscillator's own
+spread, which this adds to, is in *Untrimmed frequency under mismatch*
+(`miss:untrimmed_mismatch`).
 
 ## Oscillator start-up at the crossings
 
 The rows startup_slow_cold and startup_fast_hot run the osc testbench at the two crossings
 with the whole osc32m on the schematic. At ss, res wcs, −40 °C and 1.08 V, where the first
-reference never started, osc32m now starts in 1.07 us and runs at 31.25 MHz, and at ff, res
-bcs, 125 °C and 1.08 V it starts in 1.40 us and runs at 29.64 MHz (`signoff sim` runs of the osc
-testbench with `--corner slow_hot --at temp=-40` and `--corner fast_cold --at temp=125 --at
-vdd=1.08` at commit 83d6a72).
+reference never started, osc32m starts in 1.08 us, and at ff, res bcs, 125 °C and 1.08 V in
+1.50 us (`signoff run signoff/osc32m.toml` on the working tree of the next commit).
 
 ## Configuration
 
@@ -182,5 +193,5 @@ vdd=1.08` at commit 83d6a72).
 | Sign-off tool | signoff 1.6c, `signoff sim` with signoff/osc32m.toml and signoff/characterise.toml |
 | Simulator | ngspice-45, one thread a run |
 | Models | ihp-sg13g2 from $PDK_ROOT, each corner's sections as signoff selects them, and the mismatch sections with seeds 1 to 30 |
-| Netlists | osc_ref extracted by signoff (Magic, parasitics "rc") from the layout that `python3 -m readyramp.cli layout` drew at commit 83d6a72 |
+| Netlists | osc_ref extracted by signoff (Magic, parasitics "rc") from the layout that `python3 -m readyramp.cli layout` drew from the working tree of the commit after 2d17368 |
 | Raw output | runs/raw/ref_grid.txt, ref_mc.txt, ref_cross.txt and ref_op.txt with their run folders, which are not kept in git |

@@ -1,5 +1,9 @@
 # Trim steps under mismatch
 
+This report was made on the first trim mirror, whose legs' drains sat straight on the PMOS
+diode. The mirror was since given a replica-biased cascode and steered legs; its mismatch
+figures are in *Trim mirror*, and the ones below are kept as the history of the design.
+
 The MSB transition of the trim (code 15 to 16) turns 15 unit legs off and 16 others on, and
 the kit draws every unit's mismatch on its own, so the step's spread is about √31 times one
 unit's relative current spread. *Design review of the osc32m plan* (finding R6) asks for that

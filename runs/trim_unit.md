@@ -23,7 +23,7 @@ One unit's relative current spread is
 
 with σβ = factuo_mm/√(W·L). All four terms are kept at a sensitivity of one, because the kit draws them independently and the mobility factor, W and L scale the drain current directly in weak and in strong inversion. At L = 8 um the threshold term is more than 99 % of the total, and the L term is 0.025 %.
 
-The estimate holds for units written as separate instances with m = 1, as the trim array's netlist writes them. The kit scales the threshold and mobility spreads of an instance with m by 1/√m, which matches m independent devices, but it draws W and L once for the whole instance. A leg written as one instance with m = 16 therefore has a W term four times larger than sixteen separate units. The mismatch of the switches and the cascode is left out, because the regulated cascode keeps the drain voltage of every unit nearly equal.
+The estimate holds for units written as separate instances with m = 1, as the trim array's netlist writes them. The kit scales the threshold and mobility spreads of an instance with m by 1/√m, which matches m independent devices, but it draws W and L once for the whole instance. A leg written as one instance with m = 16 therefore has a W term four times larger than sixteen separate units. The mismatch of the switches and the cascode is left out, because the cascode keeps the drain voltage of every unit nearly equal.
 
 ## Sizing
 

@@ -29,7 +29,21 @@ Note that `signoff sim` exits with 0 even when a measure finds nothing, and prin
 
 ## Results at tt
 
-Run on 2026-12-24 with the command above. Trip voltage in V:
+With NM0 at 4.6/1 in two fingers and the Ibias1 source at 16/4 in four, the design of commit
+2d17368 and after, `make trip` gave on 2026-12-24 (osc_cmc extracted with wire resistance):
+
+| Code | Ibias2 (uA) | 1.08 V | 1.20 V | 1.32 V | Largest deviation from 1.20 V |
+|---|---|---|---|---|---|
+| 0 | 8.39 | 0.32979 | 0.32809 | 0.32650 | 0.518 % |
+| 16 | 10.00 | 0.34191 | 0.34023 | 0.33865 | 0.494 % |
+| 31 | 11.51 | 0.35216 | 0.35051 | 0.34893 | 0.471 % |
+
+The largest supply deviation is 0.52 % (code 0), against the limit of 1 %, and the trip rises
+with the code at every supply. The wider NM0 runs at a lower current density, so its trip sits
+about 70 mV lower than the 2/1 device's. The other corners were not run again on this design.
+The tables below are of the first design, with NM0 at 2/1 (commit 40ebc90).
+
+Run on 2026-12-24 with the command above on commit 40ebc90. Trip voltage in V:
 
 | Code | Ibias2 (uA) | 1.08 V | 1.20 V | 1.32 V | Largest deviation from 1.20 V |
 |---|---|---|---|---|---|
