@@ -1,6 +1,6 @@
 osc_ref start-up, current, READY and enable
 
-* READY comes up to 1.34 us after EN at the slowest crossing of the specification's ranges
+* READY comes up to 1.27 us after EN at the slowest crossing of the specification's ranges
 * (ff, res wcs, 125 C, 1.32 V), so each event has 2 us or more after the one before. The run
 * ends 1.95 us after the short drop of EN: a READY slower than that leaves its rise after the
 * drop unfound, and so does a restart that the drop cut short.

@@ -50,12 +50,14 @@ First review
    * - R4
      - The trim range did not reach slow_hot while Ibias2 followed the code.
      - Ibias2 comes from an untrimmed copy of the base current in osc_trim
-       (``cells/osc_trim.spice``, the copy leg NMC feeding VB2). With the redrawn reference the
-       osc bench on the schematic gives f(31) = 32.14 MHz at slow_hot and 34.71 MHz at
-       sf_cap_wcs, and f(0) = 30.60 MHz at fast_cold and 29.22 MHz at fs_cap_bcs, so every bound
-       holds without mismatch (``runs/osc_schematic.md``, ``runs/ref.md``). Three sigma of the
-       untrimmed spread breaks it (``miss:untrimmed_mismatch``), and the tool's coverage check
-       is not built yet.
+       (``cells/osc_trim.spice``, the copy leg NMC feeding VB2). With the redrawn reference and
+       the cascoded trim mirror the osc bench on the schematic gives f(31) = 33.06 MHz at
+       slow_hot and 34.58 MHz at sf_cap_wcs, and f(0) = 30.79 MHz at fast_cold and 29.69 MHz at
+       fs_cap_bcs, so every bound holds without mismatch, by 4.36 % at slow_hot and 4.72 % at
+       fast_cold (``runs/coverage.md``). With three sigma of the whole oscillator's mismatch
+       at code 16 (1.38 % and 1.81 % over 30 seeds, ``runs/mismatch.md``) slow_hot still holds
+       by 0.03 % and fast_cold misses by 0.44 % (``miss:coverage_three_sigma``). The tool's
+       coverage check is not built yet.
      - open
    * - R5
      - Threshold and temperature terms cancel only when MR is a scaled copy of NM0, and
@@ -152,9 +154,11 @@ arithmetic and two small models, without simulation. Each is open until its part
        the core's mismatch are covered.
      - high, the cal rows fail at slow_hot or fast_cold
      - The coverage run with three sigma of the untrimmed mismatch taken off at slow_hot and
-       fast_cold, and the margins of the refine step (``unbuilt:sizer:refine``). The coverage
-       run without mismatch already misses slow_hot by 1.82 % (``runs/coverage.md``,
-       ``miss:coverage_slow_hot``).
+       fast_cold, and the margins of the refine step (``unbuilt:sizer:refine``). Without
+       mismatch the margins are 4.36 % at slow_hot and 4.72 % at fast_cold with f(16) placed
+       between them; with three sigma taken off, slow_hot holds by 0.03 % and fast_cold misses
+       by 0.44 % (``runs/coverage.md``, ``miss:coverage_three_sigma``), and the untrimmed sigma
+       of 1.38 % and 1.81 % is about twice its 0.7 % (``miss:untrimmed_mismatch``).
      - open
    * - R15
      - The cost rows assumed a simulator speed that was never measured, so the cal bench alone

@@ -1,6 +1,7 @@
 # Mirror testbench figures on behavioural cells
 import pytest
 
+from conftest import run_on_stubs
 from readyramp import spice
 
 FIGURES = ["ibias1_ua", "ibias1_code0_ua", "ibias1_code31_ua", "ibias2_ua", "iref_ua", "gain", "vgs0_v", "lsb_na",
@@ -8,12 +9,9 @@ FIGURES = ["ibias1_ua", "ibias1_code0_ua", "ibias1_code31_ua", "ibias2_ua", "ire
 
 
 def run_bench(root, cases, tmp_path, name):
-    # put the behavioural cells in place of the schematic, as signoff puts the cells ahead of the deck
-    title, body = (root / "benches" / "mirror.sp").read_text().split("\n", 1)
-    deck = f"{title}\n.param vdd=1.2\n.include cells.spice\n{body}"
     cells = (cases / "mirror_stub_devices.sp").read_text() + (cases / name).read_text()
     print(f"running benches/mirror.sp on {name}")
-    return spice.run(deck, tmp_path / "run", figures=FIGURES, files={"cells.spice": cells}).values
+    return run_on_stubs("mirror", cells, tmp_path / "run", FIGURES)
 
 
 def test_linear_mirror(root, cases, tmp_path):
@@ -49,7 +47,4 @@ def test_backward_step(root, cases, tmp_path):
 
 def test_missing_trim_cell_fails(root, cases, tmp_path):
     with pytest.raises(spice.SpiceError):
-        title, body = (root / "benches" / "mirror.sp").read_text().split("\n", 1)
-        deck = f"{title}\n.param vdd=1.2\n.include cells.spice\n{body}"
-        spice.run(deck, tmp_path / "run", figures=FIGURES,
-                  files={"cells.spice": (cases / "mirror_stub_devices.sp").read_text()})
+        run_on_stubs("mirror", (cases / "mirror_stub_devices.sp").read_text(), tmp_path / "run", FIGURES)

@@ -1,19 +1,17 @@
 # ref testbench timeline on a behavioural osc_ref
 import pytest
 
+from conftest import run_on_stubs
 from readyramp import spice
 
 FIGURES = ["iload_ua", "ready_ns", "ready_err_pct", "restart_ns", "blip_ready_ns", "standby_na"]
 
 
 def run_bench(root, cases, tmp_path, delay):
-    # put the behavioural cells in place of the cells, as signoff puts them ahead of the deck
-    title, body = (root / "benches" / "ref.sp").read_text().split("\n", 1)
-    deck = f"{title}\n.param vdd=1.2\n.include cells.spice\n{body}"
     cell = (cases / "ref_stub_ready.sp").read_text().replace("delay=1u", f"delay={delay}")
     cells = (cases / "mirror_stub_devices.sp").read_text().split(".subckt osc_ref")[0] + cell
     print(f"running benches/ref.sp with READY {delay} after EN")
-    return spice.run(deck, tmp_path / "run", figures=FIGURES, files={"cells.spice": cells}).values
+    return run_on_stubs("ref", cells, tmp_path / "run", FIGURES)
 
 
 def test_ready_within_the_timeline(root, cases, tmp_path):

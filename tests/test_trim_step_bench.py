@@ -3,18 +3,16 @@ import math
 
 import pytest
 
+from conftest import run_on_stubs
 from readyramp import spice
 
 FIGURES = ["msb_step_na", "settle_up_ns", "settle_down_ns", "settle_ns", "off_ns", "idd_run_ua"]
 
 
 def run_bench(root, cases, tmp_path, name):
-    # put the behavioural cells in place of the cells, as signoff puts them ahead of the deck
-    title, body = (root / "benches" / "trim_step.sp").read_text().split("\n", 1)
-    deck = f"{title}\n.param vdd=1.2\n.include cells.spice\n{body}"
     cells = (cases / "mirror_stub_devices.sp").read_text() + (cases / name).read_text()
     print(f"running benches/trim_step.sp on {name}")
-    return spice.run(deck, tmp_path / "run", figures=FIGURES, files={"cells.spice": cells}).values
+    return run_on_stubs("trim_step", cells, tmp_path / "run", FIGURES)
 
 
 @pytest.mark.parametrize("name, tau", [("trim_step_fast.sp", 20e-9), ("trim_step_slow.sp", 50e-9)])

@@ -109,8 +109,9 @@ which compares the committed netlists with the design point, draws the layouts, 
 trim array, and runs pytest, the trip and core benches with their report checks (`make
 benches`), the device tables and the model check (`make compare`) and then the whole
 `signoff run signoff/osc32m.toml` on what it has just built. It fails when any of them fails,
-and took 25 minutes on 2 cores (1512 s under `taskset -c 0,1` at commit 5ae6824, 1514 s for the
-whole `.ci/run`). `.ci/run` installs the system packages first and then runs the same
+and took 39 minutes on 2 cores (2330 s under `taskset -c 0,1` at commit a98f0b0, 2332 s for the
+whole `.ci/run`, with other simulations running on the machine's other six cores); the sign-off
+run's spec check took 1461 s of it. `.ci/run` installs the system packages first and then runs the same
 command.
 
 | Step | Command | Output |
@@ -249,7 +250,8 @@ and `make benches` repeats the tt runs of the comparator. Areas are bounding box
 | osc32m on the schematic at tt, code 16 | 32.32 MHz, 49.68 % duty, 35.9 uA, start-up 1.11 us | runs/coverage.md |
 | Trim range on the schematic at tt, osc bench | 27.51 MHz to 36.76 MHz | runs/coverage.md |
 | Coverage on the schematic without mismatch | f(31) 4.4 % above 31.68 MHz at slow_hot, f(0) 4.7 % below 32.32 MHz at fast_cold | runs/coverage.md |
-| Ibias1/Vgs0 sigma at code 16 over 30 mismatch seeds, mirror testbench | 1.61 % at slow_hot, 2.02 % at fast_cold, against the 0.7 % of the whole untrimmed frequency, a miss | runs/trim_mirror.md, runs/mismatch.md |
+| Untrimmed frequency sigma at code 16 over 30 mismatch seeds, whole osc32m on the schematic | 1.38 % at slow_hot, 1.81 % at fast_cold, against 0.7 %, a miss | runs/mismatch.md |
+| Coverage with three sigma of that spread taken off | f(31) at slow_hot 0.03 % above 31.68 MHz; f(0) at fast_cold 0.44 % above 32.32 MHz, a miss | runs/coverage.md |
 | Drift on the schematic | 0.64 % to 1.12 % over the corners, against 3 % | runs/drift.md |
 | Trim unit, 0.5 um by 32 um | MSB step spread 0.095 LSB at fast_cold, the worst corner, against 0.1 LSB | runs/trim_unit.md |
 

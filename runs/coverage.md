@@ -79,6 +79,60 @@ The slow node is most likely the common gate of the trim mirror (NG in osc_trim)
 
 A trim run of 37.5 us takes 838 s to 863 s of CPU time at each corner, about 0.044 simulated us per core-second. *ready-ramp architecture* (section Budgets) plans 13 us and 0.7 core-minutes a run. This testbench needs about 14 core-minutes a run, 71 core-minutes for the five corners, which is nearly the whole sign-off budget of 79.
 
+## With the cascoded trim mirror
+
+The sections above are of the first trim mirror and reference (commit e092812). On the design
+of the commit after 2d17368, with the redrawn reference, the cascoded and steered trim mirror
+and NM0 at 4.6/1, the osc testbench at codes 0, 16 and 31 gave, on 2026-12-24:
+
+    signoff sim signoff/osc32m.toml osc --schematic -j 3 --corner tt,slow_hot,fast_cold,sf_cap_wcs,fs_cap_bcs --at code=0,16,31 --out runs/raw/coverage > runs/raw/coverage.txt
+
+| Corner | f(0) | f(16) | f(31) | Duty at 16 | Supply current at 16 | Supply current at 31 | Start-up at 16 | Limit | Margin |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 27.505 MHz | 32.319 MHz | 36.758 MHz | 49.68 % | 35.9 uA | 37.9 uA | 1.11 us | | |
+| slow_hot | 24.715 MHz | 29.069 MHz | 33.060 MHz | 49.56 % | 31.8 uA | 33.5 uA | 1.55 us | f(31) ≥ 31.68 MHz | 1.380 MHz (4.36 %) |
+| fast_cold | 30.793 MHz | 36.003 MHz | 40.753 MHz | 49.77 % | 40.1 uA | 42.7 uA | 0.92 us | f(0) ≤ 32.32 MHz | 1.527 MHz (4.72 %) |
+| sf_cap_wcs | 25.577 MHz | 30.261 MHz | 34.585 MHz | 49.72 % | 37.8 uA | 40.0 uA | 1.09 us | f(31) ≥ 31.68 MHz | 2.905 MHz (9.17 %) |
+| fs_cap_bcs | 29.690 MHz | 34.687 MHz | 39.278 MHz | 49.64 % | 34.3 uA | 35.9 uA | 1.13 us | f(0) ≤ 32.32 MHz | 2.630 MHz (8.14 %) |
+
+Without mismatch every bound now holds. slow_hot, which missed by 1.82 % with the first
+mirror, has 4.36 % to spare, and fast_cold 4.72 %: the ramp capacitor was set to put f(16) at
+tt where the two margins are alike, and the wider process spread of NM0 and MR (`miss:process_spread`)
+eats into both. The range f(31)/f(0) is 1.32 to 1.35. The margin is the room left for the
+untrimmed frequency's mismatch, three sigma of which must fit (design review R14).
+
+## With three sigma of mismatch
+
+The whole osc32m at code 16 spreads by 1.38 % sigma at slow_hot and 1.81 % at fast_cold over
+30 seeds (*Untrimmed frequency under mismatch*). Taking the spread as a scale on every code,
+a part three sigma slow at slow_hot reaches f(31) = 33.060·(1 − 0.0414) = 31.690 MHz, 0.010 MHz
+(0.03 %) above 31.68 MHz, and a part three sigma fast at fast_cold has f(0) =
+30.793·(1 + 0.0542) = 32.462 MHz, 0.142 MHz (0.44 %) above 32.32 MHz. slow_hot holds by a
+hair and fast_cold does not (`miss:coverage_three_sigma`). The sigma is measured at code 16
+and applied to codes 0 and 31, which assumes the trim's own mismatch is small beside the
+reference's and the core's (the MSB step spreads by under 0.1 LSB, *Trim mirror*).
+
+## Trim testbench on the cascoded mirror
+
+The first command of *Running it*, on the same design, on 2026-12-24 (five runs of 22 to 23
+minutes of CPU each on a loaded machine):
+
+| Corner | f(0) | f(16) | f(31) | Largest step | Monotonic | Largest supply current | settle_max_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 27.506 MHz | 32.322 MHz | 36.758 MHz | 1.107 % (0 to 1) | 1 | 37.84 uA | 0.018 % |
+| slow_hot | 24.730 MHz | 29.084 MHz | 33.074 MHz | 1.112 % (0 to 1) | 1 | 33.45 uA | 0.021 % |
+| fast_cold | no figures | | | | | | |
+| sf_cap_wcs | 25.578 MHz | 30.262 MHz | 34.586 MHz | 1.156 % (0 to 1) | 1 | 39.93 uA | 0.017 % |
+| fs_cap_bcs | 29.691 MHz | 34.686 MHz | 39.279 MHz | 1.065 % (0 to 1) | 1 | 36.03 uA | 0.012 % |
+
+At the four corners that gave figures every step raises the frequency, the largest is at most
+1.156 % against 1.5 %, and the testbench agrees with the osc testbench within 0.06 %. At
+fast_cold the testbench printed no figures: the period of code 23 moved by 0.105 % within its
+8 measured periods, past its own 0.1 % check (`miss:trim_bench_fast_cold`). Code 23 follows a
+step of one leg, and every other code at that corner passed the check, so the cause is not
+known from this run; the trim mirror's slow settling after a step (*Trim mirror*) is the
+first suspect. The run was not repeated with longer holds.
+
 ## Configuration
 
 | Item | Value |

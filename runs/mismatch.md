@@ -11,10 +11,20 @@ bring it down. The limit is not met; `miss:untrimmed_mismatch` carries the best 
     signoff sim signoff/osc32m.toml osc --schematic -j 4 --samples 30 --corner slow_hot,fast_cold --at code=16 --out runs/raw/osc_mc > runs/raw/osc_mc.txt
 
 The samples use the kit's mismatch sections of each corner with seeds 1 to 30, on the
-schematic netlists of commit 2d17368 (the top cell has no layout yet). The osc testbench is
-described in *osc32m on the schematic*.
+schematic netlists (the top cell has no layout yet). The osc testbench is described in
+*Oscillator start, stop and restart on the schematic*.
 
-The 30 seeds at each corner are running on this design and are not in this report yet.
+Run on 2026-12-24 with the command above on the schematic netlists of the working tree after
+commit 2d17368, the design of the commit after it (60 runs):
+
+| Corner | Mean f(16) | Sigma | Sigma / mean | Lowest | Highest | Duty | Supply current |
+|---|---|---|---|---|---|---|---|
+| slow_hot | 29.094 MHz | 0.402 MHz | 1.38 % | 28.519 MHz | 30.283 MHz | 49.22 % to 49.82 % | 31.0 uA to 32.9 uA |
+| fast_cold | 36.013 MHz | 0.651 MHz | 1.81 % | 34.908 MHz | 37.853 MHz | 49.40 % to 49.97 % | 39.2 uA to 41.8 uA |
+
+Both are about twice the 0.7 % limit. A probe outside the project gave 1.378 % and 1.806 % on
+the same cells before this run; the project's run repeats it. Three sigma, 4.14 % and 5.42 %,
+comes off the coverage margins in *Trim coverage on the schematic*.
 
 ## Which devices set it
 
@@ -51,11 +61,11 @@ corners on the schematic for stability and READY. Run on 2026-12-24.
 | Attempt | Change | slow_hot | fast_cold | Outcome |
 |---|---|---|---|---|
 | Base | the design of commit 1c7b4f8 with the cascoded trim mirror | 2.14 % | 2.70 % | |
-| A1 | MR 2/4 (from 0.5/1), the reference's PMOS mirrors 4/4, PI 4/4, PB 2/4 | 1.35 % | 1.68 % | osc_ref no longer oscillates at fast_cold: the larger PMOS gates load VP (finding B3) |
+| A1 | MR 2/4 (from 0.5/1), the reference's PMOS mirrors 4/4, PI 4/4, PB 2/4 | 1.35 % | 1.68 % | osc_ref oscillates at fast_cold on the schematic: the larger PMOS gates load VP (finding B3) |
 | B2 | A1 with the loop capacitor MC 68/10 | 1.35 % | 1.68 % | stable again, but READY rises with the current up to 2.3 % from its final value on the schematic, against 3 % |
 | A2 | B2 with the trim legs at 16 um length in two fingers | 1.21 % | 1.44 % | as B2, about 1.5 times the trim area |
 | A3 | A2 with NM0 9.2/2 | 1.04 % | 1.30 % | the ramp's temperature slope changes, so the drift tuning is lost |
-| B1, kept | MR 2/4 only | 1.67 % | 2.10 % | stable, drift met |
+| B1, kept | MR 2/4 only | 1.67 % | 2.10 % | stable on the schematic, drift met; with the start-up of finding B7 and NM0 in two fingers, the final design gives 1.61 % and 2.02 % (*Trim mirror*) |
 
 A probe outside the project gave the whole osc32m at code 16 a sigma of 1.46 % and 2.13 % over
 100 seeds at commit d8cc24d, before these attempts; it was not repeated here. With B1 the whole
@@ -102,5 +112,5 @@ and `miss:process_spread` carries it.
 | Sign-off tool | signoff 1.6c, `signoff sim` |
 | Simulator | ngspice-45, one thread a run |
 | Models | ihp-sg13g2 from $PDK_ROOT, the mismatch sections of each corner with seeds 1 to 30 |
-| Netlists | the schematic netlists in cells/, of commit 2d17368 for the whole oscillator, and written from each attempt's design point for the mirror testbench |
+| Netlists | the schematic netlists in cells/, of the working tree after commit 2d17368 for the whole oscillator, and written from each attempt's design point for the mirror testbench |
 | Raw output | runs/raw/, not kept in git |
