@@ -16,8 +16,9 @@ FIGURES = {
 }
 LIMIT_PCT = 5.0
 
-# bias diodes of the benches: the core's one diode feeds both sources, the trip and half benches
-# give the Ibias2 source its own diode of its own size
+# bias diodes of the benches, as (size, current) for the Ibias1 and the Ibias2 source: the core bench
+# gives each source its own diode, the Ibias2 one at half the source's width for both halves; the trip
+# and half benches give the Ibias2 source a diode of its own size
 CORE_DIODES = (({"w": 16.0, "l": 4.0}, 5e-6), ({"w": 2.0, "l": 2.0}, 5e-6))
 HALF_DIODES = (({"w": 16.0, "l": 4.0}, 5e-6), ({"w": 4.0, "l": 2.0}, 10e-6))
 
