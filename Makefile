@@ -4,7 +4,7 @@ PYTHON ?= python3
 TOOL = $(PYTHON) -m readyramp.cli
 CONFIG = signoff/osc32m.toml
 
-.PHONY: all install netlist netlist-check layout rules signoff test benches trip core tables extracted latch compare check lock clean
+.PHONY: all install netlist netlist-check layout rules signoff test benches trip core tables extracted latch compare check lock clean size designs
 
 all: netlist layout rules signoff
 
@@ -26,7 +26,7 @@ layout:
 rules: layout
 	$(TOOL) check-array
 
-signoff: layout
+signoff: layout tables designs
 	signoff run $(CONFIG)
 
 # pytest first, then the whole sign-off on what was just built
@@ -57,19 +57,31 @@ core: layout
 tables:
 	$(TOOL) tables
 
+# design points of the target specifications; run when a specification changes, and commit the output.
+# design/osc32m.json was moved by hand against ngspice, so its size output goes to build/sized.
+size: tables
+	for name in $(DESIGNS); do $(TOOL) size specs/$$name.toml || exit; done
+	$(TOOL) size specs/osc32m.toml --out build/sized/osc32m.json
+
+# schematic netlists of the other sized designs, which the model bench simulates beside osc32m
+DESIGNS = osc32m_lp osc32m_hc
+designs:
+	for name in $(DESIGNS); do $(TOOL) netlist --design design/$$name.json --out build/designs/$$name || exit; done
+
 extracted: layout
 	signoff extract $(CONFIG) osc_cmc osc_latch
 
 # one-time latch characterisation; its output design/osc_latch.timing.json is committed
 latch: layout
 	$(TOOL) characterise-latch
+	$(TOOL) characterise-latch --schematic --corner tt,slow_hot,fast_cold,sf_cap_wcs,fs_cap_bcs
 
 # model against the extracted cells at tt, slow_hot and fast_cold, each figure within 5 %
 compare: tables extracted
 	mkdir -p runs/raw
 	$(TOOL) compare
 
-check: netlist-check layout rules test benches compare
+check: netlist-check layout rules test benches compare designs
 	signoff run $(CONFIG)
 
 # copy the locked specification while developing; CI uses the committed copy

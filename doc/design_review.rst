@@ -36,17 +36,25 @@ First review
        the extracted cells at tt, slow_hot and fast_cold, Vgs0 is within 0.01 %, t_cmp within
        1.51 %, the half period within 1.90 % and the core current within 2.94 %
        (``runs/model.md``, ``make compare``, run in CI on commit 2d17368, whose comparator
-       cells are those of the commit after it). The closed-form t_cmp and ramp cases are in ``tests/test_model.py``. The
-       specification's model rows need the top cell (``osc32m:spec:model_freq``).
-     - shown on the core
+       cells are those of the commit after it). The closed-form t_cmp and ramp cases are in ``tests/test_model.py``. With
+       osc_ref and osc_trim added, the model bench on osc32m and the two sized designs gives the
+       frequency within 1.60 % and the supply current within 0.58 % at tt, slow_hot and
+       fast_cold on the schematic (``runs/model.md``, ``signoff sim signoff/osc32m.toml model``).
+       The rows stay pending until the top cell is drawn (``osc32m:spec:model_freq``).
+     - shown on the schematic
    * - R3
      - Equation 3.16 of the first thesis cannot predict the mirror knee within 5 %.
      - The model recomputes both forms of Vds1 against the tables, takes the one that
        matches NM2's region and refuses it beyond 5 %, and reports Vds1 + Vdsat3
        (``tests/test_model.py``: both forms and the knee against closed forms, each form
-       just inside and just past 5 %, and a stub device in each region). The mirror is not
-       drawn yet, so no bench finds the 1 % knee (``osc32m:spec:model_headroom``).
-     - partly shown
+       just inside and just past 5 %, and a stub device in each region). The drawn mirror
+       holds its legs' drains with a replica-biased cascode, so the size step takes the forms
+       for the replica device NMR and finds the knee from the tables by the 1 % rule. The model
+       bench finds it on ngspice by the same rule, and the two agree within 1.65 % at tt,
+       slow_hot and fast_cold (``runs/model.md``; a hand case in ``tests/test_sizing.py`` and
+       synthetic sweeps in ``tests/test_model_bench.py``). At slow_hot the strong-inversion form
+       is 6.2 % off the table and is not taken (``runs/sizing.md``).
+     - shown on the schematic
    * - R4
      - The trim range did not reach slow_hot while Ibias2 followed the code.
      - Ibias2 comes from an untrimmed copy of the base current in osc_trim
@@ -158,7 +166,11 @@ arithmetic and two small models, without simulation. Each is open until its part
        mismatch the margins are 4.36 % at slow_hot and 4.72 % at fast_cold with f(16) placed
        between them; with three sigma taken off, slow_hot holds by 0.03 % and fast_cold misses
        by 0.44 % (``runs/coverage.md``, ``miss:coverage_three_sigma``), and the untrimmed sigma
-       of 1.38 % and 1.81 % is about twice its 0.7 % (``miss:untrimmed_mismatch``).
+       of 1.38 % and 1.81 % is about twice its 0.7 % (``miss:untrimmed_mismatch``). The size
+       step now chooses the base leg so that the model's step at code 0 stays under 1.2 % less
+       the model's 5 %, refuses a calibration step that 31 steps cannot stretch over the corners'
+       spread, and records both coverage margins, 2.07 % and 4.81 % for osc32m without mismatch
+       (``runs/sizing.md``, ``tests/test_sizing.py``).
      - open
    * - R15
      - The cost rows assumed a simulator speed that was never measured, so the cal bench alone

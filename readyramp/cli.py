@@ -44,10 +44,29 @@ def _tables(args):
         raise SystemExit(2) from None
 
 
+def _size(args):
+    from . import design, latch, model, sizing, spec, tables
+    try:
+        target = spec.load_target(args.spec)
+        out = args.out or f"design/{target.name}.json"
+        sizing.check_overwrite(out, args.force)
+        sizer = sizing.Sizer(target, design.load(args.base), spec.load(args.limits).corners, args.tables,
+                             progress=lambda line: print(line, flush=True))
+        point = sizer.run()
+        path = sizing.write(point, out)
+    except (design.DesignError, latch.LatchError, model.ModelError, sizing.SizingError, spec.SpecError,
+            tables.TableError) as error:
+        print(f"ready-ramp: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
+    print(f"size: {sizer.evaluations} model evaluations")
+    print(f"wrote {path}")
+
+
 def _characterise_latch(args):
     from . import latch
     try:
-        path = latch.characterise(args.corner.split(","), args.config, args.out)
+        out = args.out or (latch.SCHEMATIC_OUT if args.schematic else latch.OUT)
+        path = latch.characterise(args.corner.split(","), args.config, out, args.schematic)
     except latch.LatchError as error:
         print(f"ready-ramp: {error}", file=sys.stderr)
         raise SystemExit(2) from None
@@ -169,6 +188,22 @@ def main(argv=None):
                         help="corners built side by side (default: one per corner, up to the number of cores)")
     tables.set_defaults(run=_tables)
 
+    size = commands.add_parser(
+        "size", formatter_class=_Help, help="write a design point from a target specification",
+        description="Reads the target specification, the device tables and the schematic latch timing, and writes "
+                    "a design point with the comparator's sources, the ramp capacitor, NM0's width and the trim's "
+                    "base leg chosen by the model, the margins of each bound, and the model's predictions at every "
+                    "corner. The other sizes come from --base. A target that no size meets is refused with the bound "
+                    "that it misses, and nothing is written.")
+    size.add_argument("spec", help="target specification, such as specs/osc32m.toml")
+    size.add_argument("--base", default="design/osc32m.json", help="design point whose other sizes are kept")
+    size.add_argument("--limits", default="signoff/osc32m.limits.toml", help="specification that lists the corners")
+    size.add_argument("--tables", default="build/tables", help="folder of the device tables")
+    size.add_argument("--out", help="design point to write (default: design/NAME.json, NAME from the specification)")
+    size.add_argument("--force", action="store_true",
+                      help="replace a design point that ready-ramp size did not write")
+    size.set_defaults(run=_size)
+
     characterise_latch = commands.add_parser(
         "characterise-latch", formatter_class=_Help, help="write the toggle delays and charge of osc_latch per corner",
         description="Runs the latch bench of --config through 'signoff sim' at each corner, and writes the toggle "
@@ -177,7 +212,10 @@ def main(argv=None):
                                     help="corners, with commas between them")
     characterise_latch.add_argument("--config", default="signoff/osc32m.toml",
                                     help="signoff configuration of the bench")
-    characterise_latch.add_argument("--out", default="design/osc_latch.timing.json", help="timing file to write")
+    characterise_latch.add_argument("--schematic", action="store_true",
+                                    help="characterise the schematic netlist rather than the extracted one")
+    characterise_latch.add_argument("--out", help="timing file to write (default: design/osc_latch.timing.json, "
+                                                  "or design/osc_latch.schematic.timing.json with --schematic)")
     characterise_latch.set_defaults(run=_characterise_latch)
 
     compare = commands.add_parser(

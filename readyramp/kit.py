@@ -132,3 +132,85 @@ def checksums(corner, parts=PARTS):
     for file in corner_files(corner, parts):
         sums[str(file.relative_to(path))] = hashlib.sha256(file.read_bytes()).hexdigest()
     return sums
+
+
+def rppd_resistance(kit_path, w, l, res_corner="typ", temp=27.0):
+    """Resistance in ohms of one straight rppd of drawn W by L um at RES_CORNER and TEMP in C, at low bias.
+
+    The r3_cmc body is rsh*L/Weff with its temperature terms, and each of the
+    two ends adds rc with its own temperature coefficient. The model's depletion
+    factor divides out of the body at zero bias, so it does not appear here.
+    """
+    # check the corner and read both libraries
+    library, prefix, choices = CORNER_LIBRARIES[DEFAULT_KIT]["res"]
+    if res_corner not in choices:
+        raise KitError(f"resistor corner '{res_corner}' is not one of {', '.join(choices)}")
+    section = f"{prefix}_{res_corner}"
+    models = Path(kit_path) / KITS[DEFAULT_KIT]["models"]
+    texts = {}
+    for name in (library, "resistors_mod.lib"):
+        try:
+            texts[name] = (models / name).read_text(errors="replace")
+        except OSError as error:
+            raise KitError(f"cannot read {models / name}: {error.strerror}") from None
+
+    def number(text, name, where):
+        try:
+            return float(text)
+        except ValueError:
+            raise KitError(f"{where} gives {name} = '{text}', which is not a number") from None
+
+    # read the sheet resistance of the corner
+    where = f"{models / library} section {section}"
+    block = re.search(rf"^\.lib\s+{section}\s*$(.*?)^\.endl", texts[library], re.M | re.S | re.I)
+    if not block:
+        raise KitError(f"{models / library} has no section {section}")
+    sheet = re.search(r"^\s*\.param\s+rsh_rppd[ \t]*=[ \t]*(\S*)", block[1], re.M | re.I)
+    if not sheet:
+        raise KitError(f"{where} sets no rsh_rppd")
+    rsh = number(sheet[1], "rsh_rppd", where)
+
+    # join the continued lines of the subcircuit and drop their comments
+    where = f"{models / 'resistors_mod.lib'} subcircuit rppd"
+    subcircuit = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends", texts["resistors_mod.lib"], re.M | re.S | re.I)
+    if not subcircuit:
+        raise KitError(f"{models / 'resistors_mod.lib'} has no subcircuit rppd")
+    lines = [line.split(";")[0].lower() for line in re.sub(r"\n\s*\+", " ", subcircuit[1]).splitlines()]
+    params = next((line for line in lines if line.lstrip().startswith(".param")), None)
+    card = next((line for line in lines if re.match(r"\s*\.model\s+\w+\s+r3_cmc\b", line)), None)
+    if params is None or card is None:
+        raise KitError(f"{where} has no .param line or no r3_cmc model")
+    params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", params))
+    card = dict(re.findall(r"(\w+)\s*=\s*(\S+)", card))
+
+    # read the geometry of the subcircuit
+    width = re.fullmatch(r"w\+(\S+)", params.get("weff", ""))
+    if not width:
+        raise KitError(f"{where} gives weff = '{params.get('weff')}', not w plus a constant")
+    if not re.fullmatch(r"\(b\+1\)\*l(\+\(.*\)\*b)?", params.get("leff", "")):
+        raise KitError(f"{where} gives leff = '{params.get('leff')}', which does not reduce to l without bends")
+    if not re.fullmatch(r"rzspec/w(-\(postsim>0\)\*\w+/w)?", params.get("rz", "")) or card.get("rc") != "rz":
+        raise KitError(f"{where} does not set rc = rzspec/w")
+    if "postsim" in params["rz"] and number(params.get("postsim", "0"), "postsim", where) != 0:
+        raise KitError(f"{where} turns postsim on by default")
+    if "rzspec" not in params:
+        raise KitError(f"{where} sets no rzspec")
+    width_offset = number(width[1], "the weff offset", where) * 1e6
+    contact = number(params["rzspec"], "rzspec", where) / (w * 1e-6)
+
+    # read the model card
+    missing = [name for name in ("xw", "tc1", "tc2", "tc1rc") if name not in card]
+    if missing:
+        raise KitError(f"{where} model sets no {', '.join(missing)}")
+    values = {name: number(card.get(name, "0"), name, where) for name in ("xw", "tc1", "tc2", "tc1rc", "tc2rc")}
+
+    # Take tnom from the card, else 27 C, because ngspice's .option tnom does
+    # not reach this OSDI model.
+    tnom = number(card.get("tnom", "27"), "tnom", where)
+
+    # Add both width offsets to W: the subcircuit passes W already widened,
+    # and the model adds xw on top of that.
+    delta = temp - tnom
+    body = rsh * l / (w + width_offset + values["xw"]) * (1 + values["tc1"] * delta + values["tc2"] * delta ** 2)
+    ends = 2 * contact * (1 + values["tc1rc"] * delta + values["tc2rc"] * delta ** 2)
+    return body + ends

@@ -7,11 +7,12 @@ from pathlib import Path
 import numpy
 from scipy import integrate, optimize
 
-from .cells import finger_width
+from .cells import TRIM_BITS, finger_width
 
 BOLTZMANN_Q = 8.617333262e-5
 VDS_FLOOR = 0.025
 FORM_LIMIT = 0.05
+KNEE_DROP = 0.99
 
 
 class ModelError(Exception):
@@ -35,14 +36,19 @@ def mim_capacitance(kit_path, w, l, cap_corner="typ", temp=27.0):
     section = re.search(rf"^\.LIB cap_{cap_corner}\s*$(.*?)^\.ENDL", corners, re.M | re.S | re.I)
     if not section:
         raise ModelError(f"the kit has no capacitor corner cap_{cap_corner}")
-    area = re.search(r"cap_carea\s*=\s*([-+\deE.]+)", section[1])
+    # the corners write the area term as a product, such as 1.1*1.5E-15
+    area = re.search(r"cap_carea\s*=\s*(\S+)", section[1])
     model = re.search(r"\.model cmim_core C \((.*?)\)", core)
     if not area or not model:
         raise ModelError("cannot read cap_carea or the cmim_core model from the kit")
+    try:
+        carea = math.prod(float(factor) for factor in area[1].split("*"))
+    except ValueError:
+        raise ModelError(f"cannot read cap_carea = {area[1]} of cap_{cap_corner} as a product of numbers") from None
     values = dict(re.findall(r"(\w+)=([-+\deE.]+)", model[1]))
     side = float(values["CJSW"])
     tc1, tc2, tnom = float(values["TC1"]), float(values["TC2"]), float(values["TNOM"])
-    nominal = float(area[1]) * w * l + side * 2 * (w + l)
+    nominal = carea * w * l + side * 2 * (w + l)
     delta = temp - tnom
     return nominal * (1 + tc1 * delta + tc2 * delta * delta)
 
@@ -372,31 +378,225 @@ class Headroom:
     vout_min: float
 
 
-def cascode(table, nm2, nm3, ibias, iout, temp=27.0, vds2=0.6):
-    """Vds1 and the output knee of the regulated-cascode mirror, from the accepted form."""
-    vgs2 = table.vgs_for("nmos", ibias / nm2["w"], nm2["l"], vds2, temp=temp, w=nm2["w"])
+def cascode(table, nm2, nm3, ibias, iout, temp=27.0, vds2=0.6, finger=None, finger3=None):
+    """Vds1 and the output knee of the regulated-cascode mirror, from the accepted form.
+
+    FINGER and FINGER3 are the finger widths of NM2 and NM3 where they are drawn in fingers.
+    """
+    width2, width3 = finger or nm2["w"], finger3 or nm3["w"]
+    vgs2 = table.vgs_for("nmos", ibias / nm2["w"], nm2["l"], vds2, temp=temp, w=width2)
 
     # strong inversion from Vth and a square-law beta fitted 0.3 V above it
-    vth2 = table.lookup("nmos", "vth", nm2["l"], vgs2, vds2, 0.0, temp, nm2["w"])
+    vth2 = table.lookup("nmos", "vth", nm2["l"], vgs2, vds2, 0.0, temp, width2)
     reference = vth2 + 0.3
-    beta2 = 2 * nm2["w"] * table.lookup("nmos", "id_w", nm2["l"], reference, vds2, 0.0, temp, nm2["w"]) / 0.3 ** 2
+    beta2 = 2 * nm2["w"] * table.lookup("nmos", "id_w", nm2["l"], reference, vds2, 0.0, temp, width2) / 0.3 ** 2
     strong = vds1_strong(ibias, beta2, vth2)
 
     # weak inversion from the slope where gm/ID peaks, well below threshold
     low = max(vth2 - 0.2, 0.05)
-    slope = table.lookup("nmos", "gm_id", nm2["l"], low, vds2, 0.0, temp, nm2["w"])
+    slope = table.lookup("nmos", "gm_id", nm2["l"], low, vds2, 0.0, temp, width2)
     zeta = 1 / (slope * thermal_voltage(temp))
-    i_low = nm2["w"] * table.lookup("nmos", "id_w", nm2["l"], low, vds2, 0.0, temp, nm2["w"])
+    i_low = nm2["w"] * table.lookup("nmos", "id_w", nm2["l"], low, vds2, 0.0, temp, width2)
     i0 = i_low * math.exp(-low / (zeta * thermal_voltage(temp)))
     weak = vds1_weak(ibias, i0, zeta, temp)
 
     # pick the region from gm/ID against its subthreshold peak
-    ratio = table.lookup("nmos", "gm_id", nm2["l"], vgs2, vds2, 0.0, temp, nm2["w"]) / slope
+    ratio = table.lookup("nmos", "gm_id", nm2["l"], vgs2, vds2, 0.0, temp, width2) / slope
     errors = {"strong": strong / vgs2 - 1, "weak": weak / vgs2 - 1}
     region = choose_form(ratio, errors)
     vds1 = strong if region == "strong" else weak
 
     # NM3 saturates at its own Vdsat, with its source at Vds1
-    vgs3 = table.vgs_for("nmos", iout / nm3["w"], nm3["l"], 0.6, vsb=vds1, temp=temp, w=nm3["w"])
-    vdsat3 = table.lookup("nmos", "vdsat", nm3["l"], vgs3, 0.6, vds1, temp, nm3["w"])
+    vgs3 = table.vgs_for("nmos", iout / nm3["w"], nm3["l"], 0.6, vsb=vds1, temp=temp, w=width3)
+    vdsat3 = table.lookup("nmos", "vdsat", nm3["l"], vgs3, 0.6, vds1, temp, width3)
     return Headroom(region, vgs2, strong, weak, errors["strong"], errors["weak"], vds1, vdsat3, knee(vds1, vdsat3))
+
+
+# Reference and trim mirror
+
+@dataclass
+class Device:
+    kind: str
+    w: float
+    l: float
+    finger: float
+
+
+def devices(cell):
+    """Kind, total width, length and finger width of every MOS device of CELL, by netlist name."""
+    found = {}
+    for stack in cell.stacks:
+        for name, _, _, _, count in stack.fingers():
+            found[name] = Device(stack.kind, stack.w * count, stack.l, stack.w)
+    return found
+
+
+def _root(function, low, high, what):
+    """Root of FUNCTION between LOW and HIGH, or a ModelError that names WHAT was solved."""
+    at_low, at_high = function(low), function(high)
+    if at_low * at_high > 0:
+        raise ModelError(f"{what} has no solution between {low:.3f} V and {high:.3f} V")
+    return optimize.brentq(function, low, high, xtol=1e-7)
+
+
+@dataclass
+class Bias:
+    vp: float
+    g: float
+    d: float
+    x: float
+    iref: float
+    branches: dict
+
+
+@dataclass
+class Mirror:
+    code: int
+    ng: float
+    vc: float
+    vr: float
+    s1: float
+    sd: float
+    vb1: float
+    vb2: float
+    itrim: float
+    icopy: float
+    idump: float
+    branches: dict
+
+
+class Oscillator:
+    """osc_ref, osc_trim and the core of osc32m at one corner, solved from the tables.
+
+    RESISTOR is the resistance of R_ref in ohms at the corner. Every branch is taken at DC with EN
+    high and READY settled, so the start-up and the timer carry no current.
+    """
+
+    def __init__(self, point, table, corner, latch, ramp_cap, resistor, wires=None, miller_wire=0.0, out_wire=0.0,
+                 feedback_wire=0.0):
+        from .cells import osc_ref, osc_trim
+        self.point, self.table, self.corner = point, table, corner
+        self.latch, self.ramp_cap, self.resistor = latch, ramp_cap, resistor
+        self.wires = wires or {}
+        self.miller_wire, self.out_wire, self.feedback_wire = miller_wire, out_wire, feedback_wire
+        self.ref = devices(osc_ref(point))
+        self.trim = devices(osc_trim(point))
+        self.unit = self.trim["NU0_0"]
+
+    def current(self, device, vgs, vds, vsb=0.0):
+        vdd = self.corner.vdd
+        vgs = min(max(vgs, 0.0), vdd)
+
+        # the start-up's 0.3 um pull-ups are narrower than the tables, so they take the narrowest finger's
+        # current per width; they carry a small share of the supply current
+        finger = max(device.finger, float(self.table.axes["w"][0]))
+        lookup = lambda v: self.table.lookup(device.kind, "id_w", device.l, vgs, v, min(max(vsb, 0.0), 0.6),
+                                             self.corner.temp, finger)
+        return device.w * clamped(lookup, min(vds, vdd))
+
+    def bias(self):
+        """Operating point of osc_ref: VP, G across R_ref, D at MR's drain and the start-up's X."""
+        vdd, ref = self.corner.vdd, self.ref
+        p = lambda name, vp, node: self.current(ref[name], vdd - vp, vdd - node)
+
+        def gate(vp):
+            return _root(lambda g: p("MPC", vp, g) - g / self.resistor, 0.0, vdd, "R_ref's voltage")
+
+        def drain(vp, g):
+            return _root(lambda d: p("MPB", vp, d) - self.current(ref["MR"], g, d), 0.0, vdd, "MR's drain")
+
+        def loop(vp):
+            g = gate(vp)
+            d = drain(vp, g)
+            return p("MPA", vp, vp) - self.current(ref["MG"], d, vp)
+
+        # the loop's gain falls to nothing near VDD, so VP is searched below a PMOS threshold
+        vp = _root(loop, 0.05, vdd - 0.3, "the reference loop's VP")
+        g = gate(vp)
+        d = drain(vp, g)
+        x = _root(lambda v: self.current(ref["MSL"], vdd, vdd - v) - self.current(ref["MSS"], g, v),
+                  0.0, vdd, "the start-up's X")
+        branches = {"ref_mpa": p("MPA", vp, vp), "ref_mpb": p("MPB", vp, d), "ref_mpc": p("MPC", vp, g),
+                    "ref_startup": self.current(ref["MSL"], vdd, vdd - x)}
+        return Bias(vp, g, d, x, g / self.resistor, {name: value * 1e6 for name, value in branches.items()})
+
+    def _legs(self, code, ng, vds, selected=True):
+        """Current of the base leg (when SELECTED) and of the unit legs that CODE selects or leaves out."""
+        units = sum(2 ** bit for bit in range(TRIM_BITS) if bool(code >> bit & 1) == selected)
+        total = units * self.current(self.unit, ng, vds)
+        return total + self.current(self.trim["NMB"], ng, vds) if selected else total
+
+    def _diode(self, name, current):
+        device = self.trim[name]
+        return diode_vgs(lambda vgs, vds: self.current(device, vgs, vds) / device.w, current,
+                         {"w": device.w})
+
+    def mirror(self, code, bias=None):
+        """Operating point of osc_trim at CODE, its output VB1 loaded by the PMOS diode."""
+        bias = bias or self.bias()
+        vdd, trim = self.corner.vdd, self.trim
+        source = lambda name, node: self.current(trim[name], vdd - bias.vp, vdd - node)
+
+        # input diode and the cascodes' gate from the replica stack
+        ng = _root(lambda v: source("PI", v) - self.current(trim["NMI"], v, v), 0.05, vdd, "NG")
+
+        def replica(vc):
+            return _root(lambda vr: self.current(trim["NMR"], vr, vr) - self.current(trim["NKB"], vc - vr, vc - vr, vr),
+                         0.0, vc, "the replica's VR")
+        vc = _root(lambda v: source("PB", v) - self.current(trim["NMR"], replica(v), replica(v)), 0.1, vdd, "VC")
+        vr = replica(vc)
+
+        # output leg: S1 where NK1 carries what the selected legs draw, VB1 on the diode
+        def output(s1):
+            itrim = self._legs(code, ng, s1)
+            vb1 = vdd - self._diode("PD1", itrim)
+            return self.current(trim["NK1"], vc - s1, vb1 - s1, s1) - itrim
+        s1 = _root(output, 1e-3, vc - 0.02, "S1")
+        itrim = self._legs(code, ng, s1)
+        vb1 = vdd - self._diode("PD1", itrim)
+
+        # untrimmed copy for Ibias2, and the dump path of the legs that the code leaves out
+        vb2 = _root(lambda v: self.current(trim["NMC"], ng, v) - self.current(trim["PD2"], vdd - v, vdd - v),
+                    0.0, vdd, "VB2")
+        icopy = self.current(trim["NMC"], ng, vb2)
+        if code == 2 ** TRIM_BITS - 1:
+            sd, idump = vc, 0.0
+        else:
+            sd = _root(lambda v: self.current(trim["NK3"], vc - v, vdd - v, v) - self._legs(code, ng, v, False),
+                       1e-3, vc - 0.02, "SD")
+            idump = self._legs(code, ng, sd, False)
+        branches = {"trim_input": source("PI", ng), "trim_replica": source("PB", vc), "trim_out": itrim,
+                    "trim_copy": icopy, "trim_dump": idump}
+        return Mirror(code, ng, vc, vr, s1, sd, vb1, vb2, itrim, icopy, idump,
+                      {name: value * 1e6 for name, value in branches.items()})
+
+    def output_current(self, code, vout, bias=None, mirror=None):
+        """Current of the mirror's output at CODE with VB1 held at VOUT."""
+        mirror = mirror or self.mirror(code, bias)
+        trim = self.trim
+        balance = lambda s1: self.current(trim["NK1"], mirror.vc - s1, vout - s1, s1) - self._legs(code, mirror.ng, s1)
+        s1 = _root(balance, 1e-3, min(mirror.vc, vout) - 1e-4, "S1 at the forced output")
+        return self._legs(code, mirror.ng, s1)
+
+    def headroom(self, code, bias=None):
+        """Output voltage at which the mirror's current falls 1 % below its value at the diode's voltage."""
+        mirror = self.mirror(code, bias)
+        running = self.output_current(code, mirror.vb1, mirror=mirror)
+        low = mirror.s1 * 0.5
+        knee = _root(lambda v: self.output_current(code, v, mirror=mirror) - KNEE_DROP * running,
+                     low, mirror.vb1, "the mirror's knee")
+        return knee, mirror
+
+    def predict(self, code):
+        """Frequency and supply current of the whole oscillator at CODE."""
+        bias = self.bias()
+        mirror = self.mirror(code, bias)
+        trim = self.trim
+        diodes = (({"w": trim["PD1"].w, "l": trim["PD1"].l}, mirror.itrim),
+                  ({"w": trim["PD2"].w, "l": trim["PD2"].l}, mirror.icopy))
+        core = Core(self.point, self.table, self.corner, self.latch, self.ramp_cap, self.wires, diodes,
+                    self.miller_wire, self.out_wire, self.feedback_wire).predict()
+
+        # the latch's charge already holds the CLK load of its characterisation
+        core.branches = {**bias.branches, **mirror.branches, **core.branches}
+        return core, bias, mirror

@@ -100,7 +100,7 @@ def test_load_refuses_a_missing_file(tmp_path):
 def test_failed_characterisation_keeps_the_old_file(cases, tmp_path, monkeypatch):
     out = tmp_path / "timing.json"
     out.write_text("earlier\n")
-    monkeypatch.setattr(latch, "simulate", lambda corners, config: (cases / "latch_none.txt").read_text())
+    monkeypatch.setattr(latch, "simulate", lambda corners, config, schematic=False: (cases / "latch_none.txt").read_text())
     with pytest.raises(latch.LatchError):
         latch.characterise(THREE, out=out)
     assert out.read_text() == "earlier\n"
@@ -108,7 +108,7 @@ def test_failed_characterisation_keeps_the_old_file(cases, tmp_path, monkeypatch
 
 def test_command_writes_the_timing_file(cases, tmp_path, monkeypatch, capsys):
     out = tmp_path / "timing.json"
-    monkeypatch.setattr(latch, "simulate", lambda corners, config: (cases / "latch_three_corners.txt").read_text())
+    monkeypatch.setattr(latch, "simulate", lambda corners, config, schematic=False: (cases / "latch_three_corners.txt").read_text())
     assert cli.main(["characterise-latch", "--out", str(out)]) == 0
     assert list(latch.load(out)["corners"]) == THREE
     assert f"wrote {out}" in capsys.readouterr().out
@@ -116,7 +116,7 @@ def test_command_writes_the_timing_file(cases, tmp_path, monkeypatch, capsys):
 
 def test_command_fails_on_a_missing_corner(cases, tmp_path, monkeypatch):
     out = tmp_path / "timing.json"
-    monkeypatch.setattr(latch, "simulate", lambda corners, config: (cases / "latch_missing_corner.txt").read_text())
+    monkeypatch.setattr(latch, "simulate", lambda corners, config, schematic=False: (cases / "latch_missing_corner.txt").read_text())
     with pytest.raises(SystemExit) as stop:
         cli.main(["characterise-latch", "--out", str(out)])
     assert stop.value.code == 2
@@ -127,3 +127,15 @@ def test_committed_timing_file_holds_the_model_corners(root):
     data = latch.load(root / "design" / "osc_latch.timing.json")
     assert set(THREE) <= set(data["corners"])
     assert data["generated"].startswith(latch.GENERATOR)
+
+
+def test_schematic_characterisation_says_so(cases, tmp_path, monkeypatch):
+    out = tmp_path / "timing.json"
+    asked = []
+    monkeypatch.setattr(latch, "simulate", lambda corners, config, schematic=False: (
+        asked.append(schematic), (cases / "latch_three_corners.txt").read_text())[1])
+    assert cli.main(["characterise-latch", "--schematic", "--out", str(out)]) == 0
+    written = json.loads(out.read_text())
+    assert asked == [True]
+    assert written["netlist"] == "schematic"
+    assert written["generated"].endswith("--schematic")

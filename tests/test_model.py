@@ -183,3 +183,11 @@ def test_cascode_in_moderate_inversion_is_refused():
     nm2, nm3 = {"w": 1.0, "l": 1.0}, {"w": 4.0, "l": 1.0}
     with pytest.raises(model.ModelError, match="moderate inversion"):
         model.cascode(table, nm2, nm3, ibias=3e-7, iout=2e-5)
+
+
+def test_mim_capacitance_at_the_cap_corners():
+    # the kit writes the corners' area term as 0.9*1.5E-15 and 1.1*1.5E-15; the 40 aF/um side term stays
+    path = kit.kit("ihp-sg13g2")["path"]
+    side = 40e-18 * 2 * (10 + 10)
+    assert model.mim_capacitance(path, 10, 10, cap_corner="bcs") == pytest.approx(0.9 * 1.5e-15 * 100 + side, rel=1e-9)
+    assert model.mim_capacitance(path, 10, 10, cap_corner="wcs") == pytest.approx(1.1 * 1.5e-15 * 100 + side, rel=1e-9)

@@ -122,8 +122,9 @@ command.
 | Array check | `ready-ramp check-array` | fails when the trim array lacks its ring or a dummy |
 | Sign-off | `signoff run signoff/osc32m.toml` | build/signoff/osc32m/report.json |
 
-The design point design/osc32m.json holds the first sizes of the plan's budget until
-`ready-ramp size` exists. Every section of it is checked before a file is written, and
+The design point design/osc32m.json holds the sizes of the plan's first budget, with NM0 and
+the ramp capacitor moved by hand against ngspice; `ready-ramp size` writes the other design
+points (see *Sizing tool*). Every section of a design point is checked before a file is written, and
 `ready-ramp netlist` and `ready-ramp layout` write all their files or none. The netlists in
 cells/ are generated from it and committed, so after you change the design point you run
 `ready-ramp netlist` and commit cells/ with it. `ready-ramp SUBCOMMAND --help` says what each
@@ -181,13 +182,29 @@ corner, and caches the result under build/tables/ with the checksums of the kit'
 The model (readyramp/model.py) computes Vgs0, the ramp time, the comparator delay t_cmp, the
 latch delay and the supply current branch by branch, and the headroom of the regulated-cascode
 mirror from whichever form of Vds1 matches NM2's region. `ready-ramp compare` checks it
-against the extracted cells at tt, slow_hot and fast_cold, and fails beyond 5 %.
+against the extracted cells at tt, slow_hot and fast_cold, and fails beyond 5 %. For the whole
+oscillator the model also solves osc_ref, with R_ref from the kit's rppd model, and every
+branch of osc_trim at DC, and it finds the trim mirror's knee by the same 1 % rule as the model
+bench.
+
+`ready-ramp size specs/NAME.toml` writes design/NAME.json from a target specification: the
+frequency and its accuracy, the supply and temperature ranges, the trim bits, the largest step
+and the calibration's step, the supply-current limit, the load on CLK and the designer's Ibias1
+at mid-code. It scales the comparator's sources to that Ibias1, solves the ramp capacitor for
+the target frequency at tt, places NM0's width where the model's frequency is flat from
+−40 °C to 125 °C, chooses the trim's base leg under the calibration's step, checks the coverage
+bounds, the mirror's knee against the PMOS diode at every corner and the supply current, and
+writes the model's predictions at every corner with the margins (runs/sizing.md). A target
+that no size meets is refused with the bound that it misses. specs/ holds three targets:
+osc32m, osc32m_lp (3.5 uA, a smaller ramp capacitor) and osc32m_hc (7 uA, a larger one).
 
 | Step | Command | Output |
 |---|---|---|
 | Tables | `ready-ramp tables` | build/tables/CORNER.npz, about 2 minutes on 8 cores |
-| Latch characterisation | `ready-ramp characterise-latch` | design/osc_latch.timing.json, committed |
+| Latch characterisation | `ready-ramp characterise-latch`, and with `--schematic` | design/osc_latch.timing.json and design/osc_latch.schematic.timing.json, committed |
 | Model check | `ready-ramp compare` | the model against the trip, half and core benches |
+| Size | `ready-ramp size specs/NAME.toml`, or `make size` for all three | design/NAME.json, committed, about 4 minutes a target; osc32m's goes to build/sized/osc32m.json |
+| Other designs' netlists | `make designs` | build/designs/NAME/*.spice for the model bench |
 
 `readyramp/corners.py` reduces per-corner figures to the worst one for each row of the
 specification, the least margin for a bounded row and the largest value for a measured one.
@@ -211,6 +228,7 @@ yet, so its benches run on the schematic.
 | trim | osc32m over all 32 codes, each held 1 us or 2 us | `signoff sim signoff/characterise.toml trim` |
 | mirror | DC currents of osc_ref and osc_trim at every code, with copies of the comparator's sources and NM0 | `signoff sim signoff/characterise.toml mirror` |
 | gate_drain | NM0's gate capacitances in osc_cmc at its trip, against the tables' gate-drain coupling | `signoff sim signoff/characterise.toml gate_drain` |
+| model | The model against ngspice on osc32m, osc32m_lp and osc32m_hc: frequency and supply current at code 16, and the trim mirror's 1 % knee at code 31 | every sign-off run (rows model_freq, model_idd, model_headroom) |
 
 The trim bench takes about 14 core-minutes a corner, so it is declared in
 signoff/characterise.toml, which includes the sign-off configuration, rather than in every
@@ -247,6 +265,9 @@ and `make benches` repeats the tt runs of the comparator. Areas are bounding box
 | Latch release delay at tt | 0.50 ns and 0.58 ns for the two toggles | runs/latch.md |
 | Model error, worst of tt, slow_hot and fast_cold, cells extracted with wire resistance | Vgs0 0.01 %, t_cmp 1.51 %, half period 1.90 %, current 2.94 % | runs/model.md |
 | Table build, five corners | 152 s on 8 cores | runs/tables.md |
+| Model against ngspice on three sized designs at tt, slow_hot and fast_cold, schematic | frequency within 1.60 %, supply current within 0.58 %, mirror knee within 1.65 % | runs/model.md, `signoff sim signoff/osc32m.toml model` |
+| Model bench cost | 7.5 core-minutes for the three corners | runs/model.md |
+| Size step | osc32m_lp: 8.04 um ramp capacitor, NM0 3.30 um; osc32m_hc: 15.86 um, NM0 6.30 um; osc32m: 9.75 um, NM0 4.10 um against the committed 9.84 um and 4.6 um | runs/sizing.md |
 | osc32m on the schematic at tt, code 16 | 32.32 MHz, 49.68 % duty, 35.9 uA, start-up 1.11 us | runs/coverage.md |
 | Trim range on the schematic at tt, osc bench | 27.51 MHz to 36.76 MHz | runs/coverage.md |
 | Coverage on the schematic without mismatch | f(31) 4.4 % above 31.68 MHz at slow_hot, f(0) 4.7 % below 32.32 MHz at fast_cold | runs/coverage.md |

@@ -142,3 +142,73 @@ regulated-cascode mirror, and the drawn trim mirror biases its cascode from a re
 (*Trim mirror*), so the model's knee does not describe it yet. The cascode forms are tested against closed-form cases in tests/test_model.py
 only. The specification's model rows compare three sized designs on the top cell, which does
 not exist yet, so those rows stay pending.
+
+## Model bench on three sized designs
+
+The model rows of the specification compare the model of the whole oscillator (runs/sizing.md)
+with ngspice on three designs: osc32m as committed, and osc32m_lp and osc32m_hc as the size
+step wrote them. The bench benches/model.py runs under signoff at tt, slow_hot and fast_cold.
+For each design it first takes the model's own prediction for the design point's sizes, then
+runs two ngspice decks with one thread:
+
+- a transient of osc32m at code 16 with 20 fF on CLK, EN rising at 50 ns and a 0.1 ns maximum
+  step, from which the frequency and the mean supply current come over the last 24 periods
+  before 3 us. Periods that differ by more than 0.3 % from their mean fail the run as not
+  settled.
+- a DC sweep of VB1 from 0 V to VDD at code 31 on two copies of osc_trim, one fed from osc_ref and
+  one with VP at VDD. Each forcing source carries the PMOS diode's current less what its mirror
+  sinks, so the mirror's own current is minus their sum. The diode's voltage is where the
+  running copy's source carries nothing, and the knee is where the mirror's current falls 1 %
+  below its value there, the same rule as the model's.
+
+It prints each design's figures and `freq_err_pct`, `idd_err_pct` and `headroom_err_pct`, the
+magnitude of predicted over simulated less one. osc32m is simulated on the netlist that
+signoff gives, which is the schematic while the top cell is not drawn. The model then takes the
+schematic latch's timing and no wiring, and takes the extracted latch and the cells' wiring
+once signoff gives extracted cells. osc32m_lp and osc32m_hc are simulated on their schematic
+netlists, which `make designs` writes into build/designs/.
+
+### Running it
+
+    make tables designs
+    signoff sim signoff/osc32m.toml model --corner tt,slow_hot,fast_cold -j 3 --out build/signoff/osc32m.sim.model > runs/raw/model_bench.txt
+
+### Results
+
+Run on 2026-12-25 with the commands above on the schematic netlists of the three designs. It
+took 2 minutes 38 seconds with three corners at once, 7.5 core-minutes (7 min 13 s of user
+time and 19 s of system time):
+
+| Corner | Design | Frequency, model / ngspice | Supply current, model / ngspice | Knee, model / ngspice |
+|---|---|---|---|---|
+| tt | osc32m | 32.255 / 32.319 MHz (−0.20 %) | 36.00 / 36.00 uA (−0.00 %) | 0.2891 / 0.2844 V (+1.65 %) |
+| tt | osc32m_lp | 32.002 / 31.542 MHz (+1.46 %) | 33.62 / 33.57 uA (+0.16 %) | same mirror |
+| tt | osc32m_hc | 32.005 / 32.390 MHz (−1.19 %) | 43.07 / 43.14 uA (−0.16 %) | same mirror |
+| slow_hot | osc32m | 28.986 / 29.072 MHz (−0.30 %) | 31.73 / 31.79 uA (−0.19 %) | 0.2793 / 0.2759 V (+1.23 %) |
+| slow_hot | osc32m_lp | 28.598 / 28.220 MHz (+1.34 %) | 29.49 / 29.54 uA (−0.16 %) | same mirror |
+| slow_hot | osc32m_hc | 28.580 / 28.979 MHz (−1.38 %) | 38.22 / 38.45 uA (−0.58 %) | same mirror |
+| fast_cold | osc32m | 36.013 / 36.022 MHz (−0.03 %) | 40.37 / 40.45 uA (−0.20 %) | 0.2849 / 0.2817 V (+1.16 %) |
+| fast_cold | osc32m_lp | 35.888 / 35.322 MHz (+1.60 %) | 37.90 / 38.10 uA (−0.55 %) | same mirror |
+| fast_cold | osc32m_hc | 35.877 / 36.234 MHz (−0.99 %) | 47.83 / 47.68 uA (+0.31 %) | same mirror |
+
+Every figure is within the 5 % of the model rows: the frequency within 1.60 %, the supply
+current within 0.58 % and the knee within 1.65 %. The three designs share osc_ref and
+osc_trim, so their knees are the same. The diode's voltage agreed within 0.1 mV everywhere.
+The frequency error follows the design: the model is 1.3 % to 1.6 % fast on the smaller
+osc32m_lp and 1.0 % to 1.4 % slow on the larger osc32m_hc, so the size step's frequency is
+that far from its target on the schematic. The rows stay pending only because osc32m has no
+layout yet.
+
+Each kind of figure was checked once against a second simulation:
+
+- **Frequency and supply current.** The osc bench on the same schematic gave 32.32, 29.07 and
+  36.00 MHz and 35.9, 31.8 and 40.1 uA at tt, slow_hot and fast_cold (runs/coverage.md), against
+  the model bench's 32.32, 29.07 and 36.02 MHz and 36.0, 31.8 and 40.4 uA.
+- **Knee.** An ngspice operating point of osc_ref and osc_trim at code 31 at tt with VB1 held
+  at the bench's diode voltage (0.6926 V) and at its knee (0.2844 V) gave NK1 drain currents of
+  5.0435 uA and 4.9930 uA, 1.00 % apart, and at the diode voltage the forcing source carried
+  0.8 nA.
+
+The readers of the bench (periods, supply charge, diode voltage and knee, and the files that
+ngspice writes) are tested against synthetic waveforms and sweeps in
+tests/test_model_bench.py.
