@@ -34,17 +34,17 @@ def includes(header, netlists):
 
 
 def transient_deck(header, netlists, vdd, out):
-    trim = bits(CODE, vdd)
+    trim = bits(CODE, vdd).split()
     return f"""model bench: osc32m running at mid-code
 {includes(header, netlists)}
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 pwl(0 0 50n 0 51n {vdd})
-vt trim0 0 {trim.split()[0]}
-vt1 trim1 0 {trim.split()[1]}
-vt2 trim2 0 {trim.split()[2]}
-vt3 trim3 0 {trim.split()[3]}
-vt4 trim4 0 {trim.split()[4]}
+vt0 trim0 0 {trim[0]}
+vt1 trim1 0 {trim[1]}
+vt2 trim2 0 {trim[2]}
+vt3 trim3 0 {trim[3]}
+vt4 trim4 0 {trim[4]}
 xdut vdd vss en trim0 trim1 trim2 trim3 trim4 clk osc32m
 cload clk 0 20f
 .tran 0.05n {TSTOP_US}u 0 {MAXSTEP_NS}n
@@ -172,16 +172,19 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; the model bench runs under signoff") from None
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(vdd):
-        raise BenchError("SIGNOFF_VDD is not a number")
+    try:
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must both be numbers") from None
+    if not (math.isfinite(vdd) and math.isfinite(temp)):
+        raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must both be finite")
 
     for design in DESIGNS:
         netlists = [signoff_netlist] if design == "osc32m" else [path.resolve() for path in sizing.design_netlist(design)]
         print(f"model bench: {design} at {corner}", file=sys.stderr, flush=True)
 
         # model first, so that a model failure does not wait for the simulator
-        predicted = sizing.predict_at(design, corner, netlists, CODE, KNEE_CODE)
+        predicted = sizing.predict_at(design, corner, netlists, CODE, KNEE_CODE, temp=temp, vdd=vdd)
 
         run = simulate(transient_deck(header, netlists, vdd, "wave.txt"), folder / f"{design}_osc")
         time, clk, supply = read_columns(run / "wave.txt", ["time", "v(clk)", "i(vdd)"])

@@ -80,15 +80,17 @@ def design_netlist(name, root=DESIGNS):
     return paths
 
 
-def predict_at(name, corner_name, netlists, code, knee_code, limits=spec.LIMITS, tables_root=TABLES):
+def predict_at(name, corner_name, netlists, code, knee_code, limits=spec.LIMITS, tables_root=TABLES, temp=None,
+               vdd=None):
     """Model figures of design NAME at a corner: frequency and supply current at CODE, and the
     diode voltage and 1 % knee of the mirror's output at KNEE_CODE.
 
     Extracted netlists take their wiring and the extracted latch's timing, schematic ones the
-    schematic latch's.
+    schematic latch's. TEMP and VDD, when given, replace the corner's own.
     """
     point = design.load(f"design/{name}.json")
-    row = spec.load(limits).corner(corner_name)
+    row = dict(spec.load(limits).corner(corner_name))
+    row.update({key: value for key, value in (("temp", temp), ("vdd", vdd)) if value is not None})
     with tempfile.TemporaryDirectory(prefix="wiring.") as folder:
         wires = wiring(netlists, folder)
     osc = oscillator(point, row, tables_root, LATCH if wires else LATCH_SCHEMATIC, wires)

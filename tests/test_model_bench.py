@@ -94,3 +94,18 @@ def test_columns_without_the_named_one_fail(tmp_path):
 @pytest.mark.parametrize("predicted, simulated, value", [(33.0, 32.0, 3.125), (31.0, 32.0, 3.125)])
 def test_error_is_a_magnitude_in_both_senses(predicted, simulated, value):
     assert bench.error_pct(predicted, simulated) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("environment", [
+    {},
+    {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": ".", "SIGNOFF_VDD": "1.2"},
+    {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": ".", "SIGNOFF_VDD": "1.2",
+     "SIGNOFF_TEMP": "hot"},
+])
+def test_bench_outside_signoff_fails(monkeypatch, environment):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(bench.BenchError):
+        bench.main()

@@ -109,9 +109,10 @@ which compares the committed netlists with the design point, draws the layouts, 
 trim array, and runs pytest, the trip and core benches with their report checks (`make
 benches`), the device tables and the model check (`make compare`) and then the whole
 `signoff run signoff/osc32m.toml` on what it has just built. It fails when any of them fails,
-and took 39 minutes on 2 cores (2330 s under `taskset -c 0,1` at commit a98f0b0, 2332 s for the
-whole `.ci/run`, with other simulations running on the machine's other six cores); the sign-off
-run's spec check took 1461 s of it. `.ci/run` installs the system packages first and then runs the same
+and took 30 minutes on 2 cores (1779 s under `taskset -c 0,1` at commit 26bccec, which added the
+model bench, for the whole `.ci/run`, with the machine's other six cores mostly idle); the
+sign-off run's spec check took 1201 s of it. At commit a98f0b0, with other simulations running
+on the other six cores, it took 2330 s. `.ci/run` installs the system packages first and then runs the same
 command.
 
 | Step | Command | Output |

@@ -96,7 +96,10 @@ and osc benches. At those sizes the model puts the frequency at 32.13, 32.26 and
 32.34 and 32.49 MHz, +0.46 % (runs/drift.md). The currents agree within 0.2 % at both ends, so
 about 1 % of slope over the 165 °C lies in the model's comparator delay and Vgs0 terms. This is
 inside the model's 5 % accuracy but not good enough to place NM0; the refine step
-(`unbuilt:sizer:refine`) places it against ngspice.
+(`unbuilt:sizer:refine`) places it against ngspice. The model bench run at 125 °C
+(`signoff sim signoff/osc32m.toml model --corner tt --at temp=125`) shows the same: osc32m ran
+at 32.395 MHz on ngspice against the model's 32.607 MHz (+0.65 %), where at 27 °C the model was
+0.20 % low, and the supply current and the knee agreed within 0.31 % and 0.14 %.
 
 The whole flow runs from the size output. In a copy of the project with
 build/sized/osc32m.json as design/osc32m.json, `ready-ramp netlist`, `ready-ramp layout`,
