@@ -58,7 +58,7 @@ tables:
 	$(TOOL) tables
 
 # design points of the target specifications; run when a specification changes, and commit the output.
-# design/osc32m.json was moved by hand against ngspice, so its size output goes to build/sized.
+# design/osc32m.json keeps NM0 and the ramp capacitor set from ngspice runs, so its size output goes to build/sized.
 size: tables
 	for name in $(DESIGNS); do $(TOOL) size specs/$$name.toml || exit; done
 	$(TOOL) size specs/osc32m.toml --out build/sized/osc32m.json

@@ -209,7 +209,7 @@ def test_knee_against_hand_calculation():
 
 # design points that the size step may replace
 
-@pytest.mark.parametrize("note, kept", [("Sizes moved by hand against ngspice", True),
+@pytest.mark.parametrize("note, kept", [("Sizes set from ngspice runs", True),
                                         (sizing.WRITTEN_BY + " (readyramp/sizing.py) from specs/x.toml", False)])
 def test_size_keeps_a_point_that_it_did_not_write(tmp_path, note, kept):
     path = tmp_path / "point.json"

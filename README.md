@@ -124,7 +124,7 @@ command.
 | Sign-off | `signoff run signoff/osc32m.toml` | build/signoff/osc32m/report.json |
 
 The design point design/osc32m.json holds the sizes of the plan's first budget, with NM0 and
-the ramp capacitor moved by hand against ngspice; `ready-ramp size` writes the other design
+the ramp capacitor set from ngspice runs of the drift and osc benches; `ready-ramp size` writes the other design
 points (see *Sizing tool*). Every section of a design point is checked before a file is written, and
 `ready-ramp netlist` and `ready-ramp layout` write all their files or none. The netlists in
 cells/ are generated from it and committed, so after you change the design point you run

@@ -75,7 +75,7 @@ to 0.35 V against the mirror's S1 of 0.26 V to 0.31 V. At slow_hot that form is 
 table, so no form is taken there. Every knee lies 0.26 V to 0.56 V below its diode's voltage
 at the corner's own supply, and at least 0.29 V below it with each corner taken at 1.08 V.
 
-### Checks by hand
+### Hand calculations
 
 - **Ramp capacitor.** For the sized osc32m at tt the model ramps for 13.43 ns to Vgs0 = 0.340 V at
   Ibias1 = 4.388 uA, so I·t/V = 173.0 fF. The model's ramp node at half that voltage holds the
@@ -90,7 +90,7 @@ at the corner's own supply, and at least 0.29 V below it with each corner taken 
 ### The size output of osc32m and the committed design
 
 The size step gives osc32m NM0 at 4.10 um and a 9.75 um ramp capacitor. The committed design
-keeps NM0 at 4.6 um and the capacitor at 9.84 um, which were moved by hand against the drift
+keeps NM0 at 4.6 um and the capacitor at 9.84 um, which were set from runs of the drift
 and osc benches. At those sizes the model puts the frequency at 32.13, 32.26 and 32.61 MHz at
 −40, 27 and 125 °C (tt, 1.20 V), a slope of +1.48 %, where the drift bench measured 32.34,
 32.34 and 32.49 MHz, +0.46 % (runs/drift.md). The currents agree within 0.2 % at both ends, so
