@@ -57,14 +57,15 @@ core: layout
 tables:
 	$(TOOL) tables
 
+# sized designs beside osc32m, which the model bench simulates on their schematic netlists
+DESIGNS = osc32m_lp osc32m_hc
+
 # design points of the target specifications; run when a specification changes, and commit the output.
 # design/osc32m.json keeps NM0 and the ramp capacitor set from ngspice runs, so its size output goes to build/sized.
 size: tables
 	for name in $(DESIGNS); do $(TOOL) size specs/$$name.toml || exit; done
 	$(TOOL) size specs/osc32m.toml --out build/sized/osc32m.json
 
-# schematic netlists of the other sized designs, which the model bench simulates beside osc32m
-DESIGNS = osc32m_lp osc32m_hc
 designs:
 	for name in $(DESIGNS); do $(TOOL) netlist --design design/$$name.json --out build/designs/$$name || exit; done
 

@@ -58,12 +58,16 @@ def _net(name):
     return name.split("__", 1)[0]
 
 
-def _wires(extracted):
-    """Yield (net, net, F) of every wiring capacitor between two nets of an extracted netlist."""
-    try:
-        text = Path(extracted).read_text()
-    except OSError as error:
-        raise ModelError(f"cannot read extracted netlist {extracted}: {error.strerror}") from None
+def _wires(extracted, text=None):
+    """Yield (net, net, F) of every wiring capacitor between two nets of an extracted netlist.
+
+    TEXT, when given, is the netlist itself and EXTRACTED only names it in messages.
+    """
+    if text is None:
+        try:
+            text = Path(extracted).read_text()
+        except OSError as error:
+            raise ModelError(f"cannot read extracted netlist {extracted}: {error.strerror}") from None
     found = False
     for line in text.splitlines():
         if not line.startswith("Cw"):
@@ -81,18 +85,18 @@ def _wires(extracted):
         raise ModelError(f"{extracted} holds no wiring capacitance")
 
 
-def wiring(extracted):
+def wiring(extracted, text=None):
     """Wiring capacitance of each net in an extracted netlist, in F, couplings counted on both nets."""
     total = {}
-    for first, second, value in _wires(extracted):
+    for first, second, value in _wires(extracted, text):
         for net in (first, second):
             total[net] = total.get(net, 0.0) + value
     return total
 
 
-def coupling(extracted, first, second):
+def coupling(extracted, first, second, text=None):
     """Wiring capacitance between two nets of an extracted netlist, in F."""
-    return sum(value for one, other, value in _wires(extracted) if {one, other} == {first, second})
+    return sum(value for one, other, value in _wires(extracted, text) if {one, other} == {first, second})
 
 
 # Comparator and ramp

@@ -1,14 +1,14 @@
 # Sizing from the target specification
+import copy
 import json
 import math
 import os
 import re
-import tempfile
 from pathlib import Path
 
 from scipy import optimize
 
-from . import compare, design, kit as kits, model, spec, tables
+from . import compare, design, kit as kits, latch as latch_timing, model, spec, tables
 from .cells import finger_width
 
 TABLES = "build/tables"
@@ -36,7 +36,7 @@ def _subcircuits(text):
     return found
 
 
-def wiring(netlists, folder):
+def wiring(netlists):
     """Wiring of osc_cmc and osc_latch from NETLISTS, or None for schematic netlists without any.
 
     Returns (wires of osc_cmc, Q-RAMP coupling, Q-OUT coupling, mean wiring of C1 and C2).
@@ -45,15 +45,14 @@ def wiring(netlists, folder):
     if not re.search(r"^Cw", text, re.M):
         return None
     blocks = _subcircuits(text)
-    paths = {}
     for name in ("osc_cmc", "osc_latch"):
         if name not in blocks:
             raise SizingError(f"the netlists {', '.join(map(str, netlists))} hold no subcircuit {name}")
-        paths[name] = Path(folder) / f"{name}.wiring.spice"
-        paths[name].write_text(blocks[name])
-    latch = model.wiring(paths["osc_latch"])
-    return (model.wiring(paths["osc_cmc"]), model.coupling(paths["osc_cmc"], "Q", "RAMP"),
-            model.coupling(paths["osc_cmc"], "Q", "OUT"), (latch.get("C1", 0.0) + latch.get("C2", 0.0)) / 2)
+    cmc = ("subcircuit osc_cmc", blocks["osc_cmc"])
+    latch = ("subcircuit osc_latch", blocks["osc_latch"])
+    latch_wires = model.wiring(*latch)
+    return (model.wiring(*cmc), model.coupling(cmc[0], "Q", "RAMP", cmc[1]), model.coupling(cmc[0], "Q", "OUT", cmc[1]),
+            (latch_wires.get("C1", 0.0) + latch_wires.get("C2", 0.0)) / 2)
 
 
 def oscillator(point, row, tables_root=TABLES, latch_path=LATCH, wires=None, table=None):
@@ -61,7 +60,10 @@ def oscillator(point, row, tables_root=TABLES, latch_path=LATCH, wires=None, tab
     corner = corner_of(row)
     facts = kits.kit(point["kit"])
     table = table or tables.load(row["name"], tables_root)
-    latch = compare.latch_timing(latch_path, row["name"])
+    try:
+        latch = compare.latch_timing(latch_path, row["name"])
+    except compare.CompareError as error:
+        raise SizingError(str(error)) from None
     cap = point["cmc"]["ramp_cap"]
     ramp = model.mim_capacitance(facts["path"], cap["w"], cap["l"], corner.cap, corner.temp)
     resistor = point["ref"]["resistor"]
@@ -91,8 +93,7 @@ def predict_at(name, corner_name, netlists, code, knee_code, limits=spec.LIMITS,
     point = design.load(f"design/{name}.json")
     row = dict(spec.load(limits).corner(corner_name))
     row.update({key: value for key, value in (("temp", temp), ("vdd", vdd)) if value is not None})
-    with tempfile.TemporaryDirectory(prefix="wiring.") as folder:
-        wires = wiring(netlists, folder)
+    wires = wiring(netlists)
     osc = oscillator(point, row, tables_root, LATCH if wires else LATCH_SCHEMATIC, wires)
     running, bias, _ = osc.predict(code)
     knee, mirror = osc.headroom(knee_code, bias)
@@ -130,10 +131,14 @@ def _grid(width, step=0.01):
 
 
 def _latch_directions(path, corner):
+    """Both directions of the latch's timing at CORNER, from a timing file that latch.load has checked."""
     try:
-        return design_json(path)["corners"][corner]
-    except KeyError:
-        raise SizingError(f"{path} has no latch timing for corner {corner}") from None
+        corners = latch_timing.load(path)["corners"]
+    except latch_timing.LatchError as error:
+        raise SizingError(str(error)) from None
+    if corner not in corners:
+        raise SizingError(f"{path} has no latch timing for corner {corner}")
+    return corners[corner]
 
 
 def design_json(path):
@@ -163,7 +168,7 @@ class Sizer:
         self.target, self.rows = target, {row["name"]: row for row in rows}
         self.tables_root, self.latch_path = tables_root, latch_path
         self.progress = progress or (lambda line: None)
-        self.point = json_copy(base)
+        self.point = copy.deepcopy(base)
         self.tables = {}
         self.slopes = {}
         self.evaluations = 0
@@ -420,10 +425,6 @@ def coverable(target, spread):
     return reach, needed
 
 
-def json_copy(value):
-    return json.loads(json.dumps(value))
-
-
 WRITTEN_BY = "written by ready-ramp size"
 
 
@@ -432,7 +433,8 @@ def check_overwrite(path, force=False):
     path = Path(path)
     if force or not path.exists():
         return
-    note = design_json(path).get("note", "")
+    data = design_json(path)
+    note = data.get("note", "") if isinstance(data, dict) else ""
     if not str(note).startswith(WRITTEN_BY):
         raise SizingError(f"{path} was not written by ready-ramp size (its note reads '{note}'), so it is kept; "
                           "write elsewhere with --out, or replace it with --force")

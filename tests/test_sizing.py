@@ -234,16 +234,16 @@ def test_size_command_refuses_a_missing_or_garbled_specification(cases, tmp_path
 
 # wiring of the netlist that signoff gives
 
-def test_wiring_of_extracted_cells(cases, tmp_path):
+def test_wiring_of_extracted_cells(cases):
     # RAMP holds 2.0 fF to VSS and 0.5 fF to Q; Q couples 0.5 fF to RAMP and 0.25 fF to OUT; C1 and C2 average 2 fF
-    cmc, miller, feedback, out_wire = sizing.wiring([cases / "sizing_extracted.spice"], tmp_path)
+    cmc, miller, feedback, out_wire = sizing.wiring([cases / "sizing_extracted.spice"])
     assert cmc["RAMP"] == pytest.approx(2.5e-15)
     assert cmc["Q"] == pytest.approx(1.75e-15)
     assert (miller, feedback, out_wire) == (pytest.approx(0.5e-15), pytest.approx(0.25e-15), pytest.approx(2.0e-15))
 
 
-def test_wiring_of_a_schematic_is_none(root, tmp_path):
-    assert sizing.wiring([root / "cells" / "osc_cmc.spice", root / "cells" / "osc_latch.spice"], tmp_path) is None
+def test_wiring_of_a_schematic_is_none(root):
+    assert sizing.wiring([root / "cells" / "osc_cmc.spice", root / "cells" / "osc_latch.spice"]) is None
 
 
 def test_wiring_without_the_latch_fails(cases, tmp_path):
@@ -251,9 +251,21 @@ def test_wiring_without_the_latch_fails(cases, tmp_path):
     cut = tmp_path / "cut.spice"
     cut.write_text(text.split(".subckt osc_latch")[0])
     with pytest.raises(sizing.SizingError, match="no subcircuit osc_latch"):
-        sizing.wiring([cut], tmp_path)
+        sizing.wiring([cut])
 
 
 def test_netlists_of_a_design_not_written_fail(tmp_path):
     with pytest.raises(sizing.SizingError, match="make designs"):
         sizing.design_netlist("osc32m_lp", tmp_path)
+
+
+def test_latch_timing_of_a_missing_corner_fails(root):
+    with pytest.raises(sizing.SizingError, match="no latch timing for corner nocorner"):
+        sizing._latch_directions(root / sizing.LATCH_SCHEMATIC, "nocorner")
+
+
+def test_garbled_latch_timing_fails(tmp_path):
+    path = tmp_path / "timing.json"
+    path.write_text('{"corners": {"tt": {"c1": {"release_ns": "fast"}}}}')
+    with pytest.raises(sizing.SizingError, match="no positive"):
+        sizing._latch_directions(path, "tt")
