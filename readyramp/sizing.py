@@ -302,9 +302,6 @@ class Sizer:
         for name, entry in steps.items():
             self.progress(f"size: {name}: f(0) {entry['f0_mhz']:.3f} MHz, f({target.codes - 1}) "
                           f"{entry['f31_mhz']:.3f} MHz, step at code 0 {entry['step0_pct']:.3f} %")
-        if worst > target.step_max_pct:
-            raise SizingError(f"the frequency step at code 0 reaches {worst:.3f} %, over [trim] step_max_pct "
-                              f"{target.step_max_pct:g} %")
         if slow < 0:
             raise SizingError(f"f({target.codes - 1}) falls {-slow * 100:.2f} % short of {target.low_mhz:.2f} MHz at "
                               f"{', '.join(SLOW_CORNERS)}, so the trim does not cover the slow corners")

@@ -269,3 +269,66 @@ def test_garbled_latch_timing_fails(tmp_path):
     path.write_text('{"corners": {"tt": {"c1": {"release_ns": "fast"}}}}')
     with pytest.raises(sizing.SizingError, match="no positive"):
         sizing._latch_directions(path, "tt")
+
+
+# coverage bounds and the largest step
+
+class CoverageStub(StepStub):
+    """Steps of StepStub with f(31) and f(0) at the slow and fast corners given."""
+
+    def __init__(self, target, base, rows, slow, fast, step=None):
+        super().__init__(target, base, rows)
+        self.slow, self.fast, self.step = slow, fast, step
+
+    def spread(self):
+        return 1.1
+
+    def steps(self):
+        count = self.point["trim"]["base_fingers"]
+        step = self.step if self.step is not None else 30.0 / count
+        return {"slow_hot": {"step0_pct": step, "f0_mhz": 25.0, "f31_mhz": self.slow},
+                "fast_cold": {"step0_pct": step, "f0_mhz": self.fast, "f31_mhz": 40.0}}
+
+
+@pytest.mark.parametrize("slow, fast, words", [
+    (31.67, 30.0, "f\\(31\\) falls 0.03 % short of 31.68 MHz"),
+    (33.0, 32.33, "f\\(0\\) lies 0.03 % above 32.32 MHz"),
+])
+def test_coverage_just_past_each_bound_is_refused(target, base, rows, slow, fast, words):
+    base["trim"]["base_fingers"] = 27
+    with pytest.raises(sizing.SizingError, match=words):
+        CoverageStub(target, base, rows, slow, fast).check_trim()
+
+
+def test_coverage_at_both_bounds_passes(target, base, rows):
+    base["trim"]["base_fingers"] = 27
+    found = CoverageStub(target, base, rows, 31.68, 32.32).check_trim()
+    assert found["coverage_slow_margin_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert found["coverage_fast_margin_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+class HeadroomStub(sizing.Sizer):
+    """A mirror whose knee and diode voltages are given, the same at every corner and supply."""
+
+    def __init__(self, target, base, rows, knee, diode):
+        super().__init__(target, base, rows)
+        self.knee, self.diode = knee, diode
+
+    def model(self, name, temp=None, vdd=None):
+        stub = SimpleNamespace(table=None, corner=SimpleNamespace(temp=27.0))
+        mirror = SimpleNamespace(vb1=self.diode, s1=0.25, vr=0.3, itrim=4.4e-6, branches={"trim_replica": 1.2})
+        stub.headroom = lambda code, bias=None: (self.knee, mirror)
+        return stub
+
+
+@pytest.mark.parametrize("knee, refused", [(0.5001, True), (0.4999, False)])
+def test_knee_just_either_side_of_the_diode(target, base, rows, monkeypatch, knee, refused):
+    monkeypatch.setattr(sizing.model, "cascode", lambda *args, **kwargs: (_ for _ in ()).throw(
+        sizing.model.ModelError("no table")))
+    sizer = HeadroomStub(target, base, rows, knee, 0.5)
+    if refused:
+        with pytest.raises(sizing.SizingError, match="below its knee"):
+            sizer.check_headroom()
+    else:
+        found = sizer.check_headroom()
+        assert all(entry["region"].startswith("no form taken") for entry in found.values())
