@@ -4,7 +4,7 @@ PYTHON ?= python3
 TOOL = $(PYTHON) -m readyramp.cli
 CONFIG = signoff/osc32m.toml
 
-.PHONY: all install netlist netlist-check layout rules signoff test benches trip core tables extracted latch compare check lock clean size designs
+.PHONY: all install netlist netlist-check layout rules signoff test benches trip core tables extracted latch compare check lock clean size designs refine
 
 all: netlist layout rules signoff
 
@@ -65,6 +65,11 @@ DESIGNS = osc32m_lp osc32m_hc
 size: tables
 	for name in $(DESIGNS); do $(TOOL) size specs/$$name.toml || exit; done
 	$(TOOL) size specs/osc32m.toml --out build/sized/osc32m.json
+
+# osc32m moved against ngspice: about an hour on 8 cores; commit the design point, the netlists and the report
+refine: tables
+	$(TOOL) refine design/osc32m.json
+	$(TOOL) netlist
 
 designs:
 	for name in $(DESIGNS); do $(TOOL) netlist --design design/$$name.json --out build/designs/$$name || exit; done

@@ -25,7 +25,7 @@ vr2 r2 0 {vq}
 xpr rr vp vdd vdd sg13_lv_pmos w=2u l=2u
 vrr rr 0 0.4
 xp0 g0 vb2 vdd vdd sg13_lv_pmos w=4u l=2u
-xn0 g0 g0 vss vss sg13_lv_nmos w=4.6u l=1u ng=2
+xn0 g0 g0 vss vss sg13_lv_nmos w=4.52u l=1u ng=2
 
 .control
 set num_threads=1

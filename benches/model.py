@@ -9,7 +9,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from readyramp import sizing, spice  # noqa: E402
+from readyramp import refine, sizing, spice  # noqa: E402
 
 DESIGNS = ("osc32m", "osc32m_lp", "osc32m_hc")
 CODE = 16
@@ -34,28 +34,11 @@ def includes(header, netlists):
 
 
 def transient_deck(header, netlists, vdd, out):
-    trim = bits(CODE, vdd).split()
     return f"""model bench: osc32m running at mid-code
 {includes(header, netlists)}
-vdd vdd 0 {vdd}
-vss vss 0 0
-ven en 0 pwl(0 0 50n 0 51n {vdd})
-vt0 trim0 0 {trim[0]}
-vt1 trim1 0 {trim[1]}
-vt2 trim2 0 {trim[2]}
-vt3 trim3 0 {trim[3]}
-vt4 trim4 0 {trim[4]}
-xdut vdd vss en trim0 trim1 trim2 trim3 trim4 clk osc32m
-cload clk 0 20f
+{refine.stimulus(vdd, CODE)}
 .tran 0.05n {TSTOP_US}u 0 {MAXSTEP_NS}n
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {out} v(clk) i(vdd)
-.endc
-.end
+{refine.wave_control(out)}
 """
 
 
@@ -98,17 +81,9 @@ def read_columns(path, names):
     return [columns[name] for name in names]
 
 
-def rising_edges(time, wave, level):
-    """Times at which WAVE rises through LEVEL, interpolated between samples."""
-    above = wave >= level
-    index = numpy.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def running(time, clk, supply, vdd):
     """Frequency in MHz and mean supply current in uA over the last WINDOW periods, checked settled."""
-    edges = rising_edges(time, clk, vdd / 2)
+    edges = refine.rising_edges(time, clk, vdd / 2)
     if len(edges) < WINDOW + 2:
         raise BenchError(f"CLK gave {len(edges)} rising edges, fewer than the {WINDOW + 2} that the window needs")
     edges = edges[-(WINDOW + 1):]

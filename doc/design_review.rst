@@ -23,11 +23,12 @@ First review
      - Q carries only NM0, the Ibias2 source and the inverter gate
        (``tests/test_netlist.py::test_no_resistor_on_q``). The trip bench on the extracted
        osc_cmc at 1.08, 1.20 and 1.32 V and at the Ibias2 of codes 0, 16 and 31
-       (``runs/trip.md``, ``make trip``). With NM0 at 4.6/1, at tt the trip moves by at most
-       0.52 % with the supply and rises from 0.328 V to 0.340 V to 0.351 V with the code. The
+       (``runs/trip.md``, ``make trip``). With NM0 at 4.52/1, at tt the trip moves by at most
+       0.51 % with the supply and rises from 0.330 V to 0.342 V to 0.352 V with the code. The
        other corners were run on the first design, with NM0 at 2/1, and stayed under 0.46 %. The report reader is tested in ``tests/test_reports.py``. The
-       trim bench at fast_cold and code 0 is not built yet.
-     - partly shown
+       trim bench on the refined design oscillates at code 0 at every corner, fast_cold
+       included, and every step raises the frequency (``runs/coverage.md``).
+     - shown on the schematic
    * - R2
      - The model put the trip and the comparator delay in the wrong place.
      - The model trips at Vgs0 with Q at the inverter threshold, and t_cmp is Q slewing
@@ -62,30 +63,39 @@ First review
        the cascoded trim mirror the osc bench on the schematic gives f(31) = 33.06 MHz at
        slow_hot and 34.58 MHz at sf_cap_wcs, and f(0) = 30.79 MHz at fast_cold and 29.69 MHz at
        fs_cap_bcs, so every bound holds without mismatch, by 4.36 % at slow_hot and 4.72 % at
-       fast_cold (``runs/coverage.md``). With three sigma of the whole oscillator's mismatch
-       at code 16 (1.38 % and 1.81 % over 30 seeds, ``runs/mismatch.md``) slow_hot still holds
-       by 0.03 % and fast_cold misses by 0.44 % (``miss:coverage_three_sigma``). The tool's
-       coverage check is not built yet.
-     - open
+       fast_cold (``runs/coverage.md``). ``ready-ramp refine`` then widened the trim range
+       until the step at code 0 at sf_cap_wcs was 1.197 % and placed f(16) where the two
+       margins are equal. On the refined design the osc bench gives f(31) = 33.08 MHz at
+       slow_hot and f(0) = 30.61 MHz at fast_cold, and with three sigma of the whole
+       oscillator's mismatch at code 16 taken off (1.377 % and 1.795 % over 30 seeds) both
+       bounds hold, by 0.11 % and 0.19 % (``runs/coverage.md``, ``runs/refine_osc32m.md``).
+       The size step's coverage check has cases just past each end in
+       ``tests/test_sizing.py``, and the refine step's in ``tests/test_refine.py``. The trim
+       and cal benches at every corner are not run on the refined design yet.
+     - shown on the schematic
    * - R5
      - Threshold and temperature terms cancel only when MR is a scaled copy of NM0, and
        the density offset that nulls the slope makes the frequency follow the MOS corner.
-     - MR is 2/4 and NM0 4.6/1, so they no longer share a length. MR went to 4 um to lower
+     - MR is 2/4 and NM0 4.52/1, so they no longer share a length. MR went to 4 um to lower
        the reference's mismatch (from 2.13 % to 1.60 % sigma at slow_hot, ``runs/ref.md``),
-       and NM0 to 4.6 um to set the density ratio that nulls the ramp's temperature slope at
-       tt. The drift bench on the schematic now gives 0.64 % to
-       1.12 % over the five corners against 3 %, worst at slow_hot (``runs/drift.md``). The
+       and NM0's width sets the density ratio that nulls the ramp's temperature slope at tt:
+       ``ready-ramp refine`` placed it at 4.52 um against ngspice, where f(16) at tt lies
+       +0.14 % and +0.15 % from its 27 °C value at −40 °C and 125 °C (``runs/refine_osc32m.md``).
+       The drift bench on the schematic gives 0.58 % to 1.21 % over the five corners against
+       3 %, worst at slow_hot (``runs/drift.md``). The
        price is the second half of the finding: at 27 °C and 1.20 V the frequency lies −9.8 %
        and +12.6 % from tt at slow_hot and fast_cold in the mirror testbench, against −5.7 %
        and +6.6 % with MR 0.5/1 and NM0 2/1 (``runs/mismatch.md``, ``miss:process_spread``).
-       The tool's choice of density is not built yet.
+       The refine step holds the coverage with that spread but does not trade it against the
+       slope, and the tool does not report the MOS-corner sensitivity yet.
      - open
    * - R6
      - Mismatch at the MSB step breaks the calibration.
      - ``ready-ramp trim-unit`` sizes the unit from the kit's mismatch parameters and the
        tables' gm/ID (``runs/trim_unit.md``, ``tests/test_mismatch.py`` against a hand
        calculation): 0.5 um by 32 um units meet 0.1 LSB at every corner (0.095 LSB at
-       fast_cold). They stand in common-centroid order with two dummies at each end and dummy
+       fast_cold), and so do the 0.5 um by 30.78 um units that the refine step chose at
+       s0 = 1.245 % (0.097 LSB at fast_cold). They stand in common-centroid order with two dummies at each end and dummy
        stripes above and below, in a closed ptap1 ring, which ``ready-ramp check-array`` checks
        and two sign-off faults test (``tests/test_rules.py``). With the cascoded, steered
        mirror, over 30 seeds the MSB step spreads by 0.077 LSB at tt, 0.064 LSB at slow_hot
@@ -161,17 +171,19 @@ arithmetic and two small models, without simulation. Each is open until its part
        a window of 0.18 MHz for the untrimmed frequency once rppd, drift and three sigma of
        the core's mismatch are covered.
      - high, the cal rows fail at slow_hot or fast_cold
-     - The coverage run with three sigma of the untrimmed mismatch taken off at slow_hot and
-       fast_cold, and the margins of the refine step (``unbuilt:sizer:refine``). Without
-       mismatch the margins are 4.36 % at slow_hot and 4.72 % at fast_cold with f(16) placed
-       between them; with three sigma taken off, slow_hot holds by 0.03 % and fast_cold misses
-       by 0.44 % (``runs/coverage.md``, ``miss:coverage_three_sigma``), and the untrimmed sigma
-       of 1.38 % and 1.81 % is about twice its 0.7 % (``miss:untrimmed_mismatch``). The size
-       step now chooses the base leg so that the model's step at code 0 stays under 1.2 % less
-       the model's 5 %, refuses a calibration step that 31 steps cannot stretch over the corners'
-       spread, and records both coverage margins, 2.07 % and 4.81 % for osc32m without mismatch
-       (``runs/sizing.md``, ``tests/test_sizing.py``).
-     - open
+     - The size step chooses the base leg so that the model's step at code 0 stays under 1.2 %
+       less the model's 5 %, refuses a calibration step that 31 steps cannot stretch over the
+       corners' spread, and records both coverage margins (``runs/sizing.md``,
+       ``tests/test_sizing.py``). ``ready-ramp refine`` then measures three sigma of the
+       untrimmed mismatch at slow_hot and fast_cold over 30 seeds, widens the trim range until
+       the step at code 0 at sf_cap_wcs reaches 1.19 % to 1.2 %, and places f(16) at tt where the
+       two margins with that spread taken off are equal (``tests/test_refine.py``). On osc32m
+       it ended at margins of +0.148 % and +0.165 % with a step of at most 1.197 % over the five
+       corners (``runs/refine_osc32m.md``), and the osc bench on the refined design gives
+       +0.11 % and +0.19 % (``runs/coverage.md``). The untrimmed sigma of 1.377 % and 1.795 % is
+       still about twice its 0.7 % (``miss:untrimmed_mismatch``), so the margins are thin, and
+       the cal rows are not built yet.
+     - shown on the schematic
    * - R15
      - The cost rows assumed a simulator speed that was never measured, so the cal bench alone
        needed 97 to 160 core-minutes against 60.

@@ -62,6 +62,62 @@ def _size(args):
     print(f"wrote {path}")
 
 
+def _refine(args):
+    import datetime
+    import shlex
+    from . import latch, model, refine, sizing, spec, tables
+    point = design.load(args.design)
+    if "design" not in point:
+        print(f"ready-ramp: design point {args.design} names no design, so its target specification is not known",
+              file=sys.stderr)
+        raise SystemExit(2)
+    name = point["design"]
+    report = args.report or f"runs/refine_{name}.md"
+    work = args.work or f"{refine.WORK}/{name}"
+    command = "ready-ramp refine " + " ".join(shlex.quote(word) for word in args.words)
+    date = datetime.date.today().isoformat()
+    try:
+        target = spec.load_target(args.spec or f"specs/{name}.toml")
+        if (target.name, target.kit) != (name, point["kit"]):
+            raise refine.RefineError(f"{target.path} specifies {target.name} on {target.kit}, but {args.design} "
+                                     f"holds {name} on {point['kit']}")
+        if args.jobs is not None and args.jobs < 1:
+            raise refine.RefineError(f"--jobs must be at least 1, got {args.jobs}")
+        rows = {row["name"]: row for row in spec.load(args.limits).corners}
+        simulator = refine.Ngspice(rows, work, args.jobs, point["kit"])
+        refiner = refine.Refiner(point, target, simulator, args.evaluations, args.samples,
+                                 refine.model_predictions(rows, args.tables),
+                                 progress=lambda line: print(line, flush=True))
+    except (refine.RefineError, spec.SpecError) as error:
+        print(f"ready-ramp: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
+    failures = (design.DesignError, latch.LatchError, model.ModelError, refine.RefineError, sizing.SizingError,
+                tables.TableError)
+    try:
+        outcome = refiner.run()
+    except failures as error:
+        refine.write_report(report, refiner, error=str(error), command=command, date=date)
+        refine.dump(f"{work}/trajectory.json", refiner)
+        print(f"ready-ramp: {error}", file=sys.stderr)
+        print(f"wrote {report}; {args.design} is unchanged")
+        raise SystemExit(1) from None
+    refine.dump(f"{work}/trajectory.json", refiner, outcome)
+    try:
+        written = refine.conclude(outcome, refiner, args.design, report, target, rows, args.tables, command, date)
+    except failures as error:
+        refine.write_report(report, refiner, error=f"the design point could not be written: {error}",
+                            command=command, date=date)
+        print(f"ready-ramp: {error}", file=sys.stderr)
+        raise SystemExit(1) from None
+    for miss, figure, limit in outcome.misses:
+        print(f"refine: miss {miss}: {figure}, against {limit}")
+    print(f"refine: {len(outcome.trajectory)} evaluations, {outcome.runs} ngspice runs, "
+          f"{outcome.cpu_s / 60:.1f} core-minutes")
+    print(f"wrote {' and '.join(map(str, written))}" + ("" if outcome.met else f"; {args.design} is unchanged"))
+    if not outcome.met:
+        raise SystemExit(1)
+
+
 def _characterise_latch(args):
     from . import latch
     try:
@@ -204,6 +260,26 @@ def main(argv=None):
                       help="replace a design point that ready-ramp size did not write")
     size.set_defaults(run=_size)
 
+    refine = commands.add_parser(
+        "refine", formatter_class=_Help, help="move the ramp capacitor, NM0 and the trim unit against ngspice",
+        description="Reads a design point, its target specification and the corners, and moves the ramp capacitor's "
+                    "width, NM0's width and the trim unit's length against ngspice on the schematic netlists, until "
+                    "the frequency at tt is flat from the coldest to the hottest temperature, the two trim coverage "
+                    "margins (each with three sigma of the untrimmed frequency's mismatch taken off) are equal, and "
+                    "the step at code 0 reaches the calibration's step. The mismatch is run over --samples seeds at "
+                    "slow_hot and fast_cold at the start and at the end. It writes the run report, and the design "
+                    "point only when every target is met.")
+    refine.add_argument("design", help="design point to refine, such as design/osc32m.json")
+    refine.add_argument("--spec", help="target specification (default: specs/NAME.toml, NAME from the design point)")
+    refine.add_argument("--limits", default="signoff/osc32m.limits.toml", help="specification that lists the corners")
+    refine.add_argument("--tables", default="build/tables", help="folder of the device tables, for the model")
+    refine.add_argument("--jobs", type=int, help="ngspice runs side by side (default: the cores this process may use)")
+    refine.add_argument("--evaluations", type=int, default=24, help="most design points that the search simulates")
+    refine.add_argument("--samples", type=int, default=30, help="mismatch seeds at each of slow_hot and fast_cold")
+    refine.add_argument("--work", help="folder of the run folders (default: build/refine/NAME)")
+    refine.add_argument("--report", help="run report (default: runs/refine_NAME.md)")
+    refine.set_defaults(run=_refine)
+
     characterise_latch = commands.add_parser(
         "characterise-latch", formatter_class=_Help, help="write the toggle delays and charge of osc_latch per corner",
         description="Runs the latch bench of --config through 'signoff sim' at each corner, and writes the toggle "
@@ -260,6 +336,7 @@ def main(argv=None):
     check_array.set_defaults(run=_check_array)
 
     args = parser.parse_args(argv)
+    args.words = list(sys.argv[2:] if argv is None else argv[1:])
     try:
         args.run(args)
     except (design.DesignError, kit.KitError) as error:

@@ -73,10 +73,11 @@ def _sections(corner, parts):
     return facts, sections
 
 
-def corner_libraries(corner, parts=PARTS):
-    """Return the .lib lines that load the model sections of CORNER."""
+def corner_libraries(corner, parts=PARTS, mismatch=False):
+    """Return the .lib lines that load the model sections of CORNER, with the kit's mismatch where MISMATCH."""
     _, sections = _sections(corner, parts)
-    return [f".lib {library} {section}" for library, section in sections]
+    end = "_mismatch" if mismatch else ""
+    return [f".lib {library} {section}{end}" for library, section in sections]
 
 
 def _included(path, text, found):

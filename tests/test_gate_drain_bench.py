@@ -1,4 +1,6 @@
 # Gate capacitance testbench on the drawn osc_cmc
+import json
+
 import pytest
 
 from readyramp import spice
@@ -14,7 +16,8 @@ def deck(root):
 def test_nm0_at_tt(root, tmp_path):
     cells = (root / "cells" / "osc_cmc.spice").read_text()
     values = spice.run(deck(root), tmp_path / "run", figures=FIGURES, files={"cells.spice": cells}).values
-    nm0 = (4.6, 1.0)
+    size = json.loads((root / "design" / "osc32m.json").read_text())["cmc"]["nm0"]
+    nm0 = (size["w"], size["l"])
     # the gate charge grows as the channel forms, so a swapped pair of bias points shows here
     assert values["cgg_trip_ff"] > 2 * values["cgg_off_ff"]
     # hand estimate of the off gate capacitance: oxide of about 1.5 fF/um2 over W*L, within a factor of 2

@@ -27,8 +27,8 @@ def test_linear_mirror(root, cases, tmp_path):
     assert values["ibias2_ua"] == pytest.approx(9.0, rel=1e-4)
     assert values["iref_ua"] == pytest.approx(3.0, rel=1e-4)
     assert values["gain"] == pytest.approx(5.0 / 3.0, rel=1e-4)
-    # 9 uA into NM0's 4.6/1 at 10 uA a volt of overdrive per square: 0.2 V + 9 / 46 V
-    assert values["vgs0_v"] == pytest.approx(0.2 + 9 / 46, rel=1e-3)
+    # 9 uA into NM0's 4.52/1 at 10 uA a volt of overdrive per square: 0.2 V + 9 / 45.2 V
+    assert values["vgs0_v"] == pytest.approx(0.2 + 9 / 45.2, rel=1e-3)
 
 
 def test_short_msb_leg(root, cases, tmp_path):

@@ -1,4 +1,5 @@
 # Trim array structure check
+import json
 from pathlib import Path
 
 import klayout.db as db
@@ -131,13 +132,14 @@ def test_drawn_trim_array_holds(trim_gds):
 
 
 def test_drawn_trim_array_without_an_end_dummy_fails(trim_gds, tmp_path):
+    unit = json.loads((ROOT / "design/osc32m.json").read_text())["trim"]["unit"]
     layout = rules.load(trim_gds)
     gates = (rules._region(layout, rules.GATPOLY) & rules._region(layout, rules.ACTIV)).merged()
-    _, row = rules._row(gates, 500, 32000)
+    _, row = rules._row(gates, round(unit["w"] * 1000), round(unit["l"] * 1000))
     poly = layout.top_cell().shapes(layout.find_layer(*rules.GATPOLY))
     for shape in list(poly.each_overlapping(row[0])):
         poly.erase(shape)
-    findings = rules.check(layout, rules.Array(0.5, 32, 31, layouts.END_DUMMIES))
+    findings = rules.check(layout, rules.Array(unit["w"], unit["l"], 31, layouts.END_DUMMIES))
     assert "the unit row holds 34 devices, not 31 units and 2 dummies at each end" in findings
 
 

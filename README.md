@@ -5,12 +5,12 @@ It is built to take a frequency and trim specification and return a sized, laid-
 extracted and signed-off oscillator. The first design is osc32m, a 32 MHz clock for sensor
 SoCs with a 5-bit binary trim and a calibration state machine.
 
-Today the tool writes the netlists of osc32m's five cells from a design point typed from the
-plan's first budget, draws four of the cells and signs them off in DRC, LVS and extraction,
-predicts the comparator core from device tables, and runs the benches of the whole oscillator
-on the schematic. The sizing step (`ready-ramp size`), the layout of the top cell and the
-calibration state machine are not built yet, and several rows of the specification are not
-met, so the main job ends with `SIGNOFF OPEN`. signoff/pending lists every row and part that
+Today the tool sizes a design point from a target specification with its model of the
+oscillator and refines it against ngspice, writes the netlists of osc32m's five cells from the
+design point, draws four of the cells and signs them off in DRC, LVS and extraction, and runs the
+benches of the whole oscillator on the schematic. The layout of the top cell and the calibration
+state machine are not built yet, and several rows of the specification are not met, so the main
+job ends with `SIGNOFF OPEN`. signoff/pending lists every row and part that
 is not met or not built, with its figure. Only a run whose last line is `SIGNOFF PASS` is
 signed off.
 
@@ -123,9 +123,9 @@ command.
 | Array check | `ready-ramp check-array` | fails when the trim array lacks its ring or a dummy |
 | Sign-off | `signoff run signoff/osc32m.toml` | build/signoff/osc32m/report.json |
 
-The design point design/osc32m.json holds the sizes of the plan's first budget, with NM0 and
-the ramp capacitor set from ngspice runs of the drift and osc benches; `ready-ramp size` writes the other design
-points (see *Sizing tool*). Every section of a design point is checked before a file is written, and
+The design point design/osc32m.json holds the sizes of the plan's first budget, with the ramp
+capacitor, NM0 and the trim unit's length moved against ngspice by `ready-ramp refine`;
+`ready-ramp size` writes the other design points (see *Sizing tool*). Every section of a design point is checked before a file is written, and
 `ready-ramp netlist` and `ready-ramp layout` write all their files or none. The netlists in
 cells/ are generated from it and committed, so after you change the design point you run
 `ready-ramp netlist` and commit cells/ with it. `ready-ramp SUBCOMMAND --help` says what each
@@ -157,22 +157,22 @@ areas in the figures are the bounding boxes of the drawn cells.
 ## osc32m at each corner
 
 These figures are of the whole osc32m on the schematic at mid-code 16, at each corner's own
-temperature and supply, because the top cell has no layout yet. Run on 2026-12-24 on the
-design of the commit after 2d17368.
+temperature and supply, because the top cell has no layout yet. Run on 2026-12-25 on the
+design that `ready-ramp refine` wrote.
 
 | Corner | Frequency | Duty cycle | Supply current | Start-up | Drift, −40 to 125 °C and 1.08 to 1.32 V | Frequency and supply current at code 31 |
 |---|---|---|---|---|---|---|
-| tt | 32.32 MHz | 49.68 % | 35.9 uA | 1.11 us | 0.66 % | 36.76 MHz, 37.9 uA |
-| slow_hot | 29.07 MHz | 49.56 % | 31.8 uA | 1.55 us | 1.12 % | 33.06 MHz, 33.5 uA |
-| fast_cold | 36.00 MHz | 49.77 % | 40.1 uA | 0.92 us | 1.10 % | 40.75 MHz, 42.7 uA |
-| sf_cap_wcs | 30.26 MHz | 49.72 % | 37.8 uA | 1.09 us | 0.64 % | 34.58 MHz, 40.0 uA |
-| fs_cap_bcs | 34.69 MHz | 49.64 % | 34.3 uA | 1.13 us | 0.79 % | 39.28 MHz, 35.9 uA |
+| tt | 32.27 MHz | 49.68 % | 36.0 uA | 1.08 us | 0.58 % | 36.82 MHz, 38.0 uA |
+| slow_hot | 29.00 MHz | 49.57 % | 31.8 uA | 1.51 us | 1.21 % | 33.08 MHz, 33.6 uA |
+| fast_cold | 35.95 MHz | 49.75 % | 40.3 uA | 0.89 us | 0.83 % | 40.88 MHz, 42.4 uA |
+| sf_cap_wcs | 30.21 MHz | 49.72 % | 37.9 uA | 1.09 us | 0.62 % | 34.63 MHz, 40.1 uA |
+| fs_cap_bcs | 34.64 MHz | 49.62 % | 34.4 uA | 1.10 us | 0.67 % | 39.34 MHz, 36.1 uA |
 | Limit | 30 to 34 MHz at tt | 45 to 55 % | | 2 us (stretch) | 3 % | 80 uA |
 | Run | runs/coverage.md | runs/coverage.md | runs/coverage.md | runs/coverage.md | runs/drift.md | runs/coverage.md |
 
 osc32m also starts at the two crossings that the rows startup_slow_cold and startup_fast_hot
-hold: in 1.08 us at ss, res wcs, −40 °C and 1.08 V, and in 1.50 us at ff, res bcs, 125 °C and
-1.08 V (runs/ref.md).
+hold: in 1.04 us at ss, res wcs, −40 °C and 1.08 V, and in 1.47 us at ff, res bcs, 125 °C and
+1.08 V (runs/raw/coverage_refined.txt, described in runs/coverage.md).
 
 ## Sizing tool
 
@@ -199,6 +199,24 @@ writes the model's predictions at every corner with the margins (runs/sizing.md)
 that no size meets is refused with the bound that it misses. specs/ holds three targets:
 osc32m, osc32m_lp (3.5 uA, a smaller ramp capacitor) and osc32m_hc (7 uA, a larger one).
 
+`ready-ramp refine design/NAME.json` then moves three sizes against ngspice on the schematic
+netlists: the ramp capacitor's width, NM0's width and the trim unit's length, which sets I_lsb.
+It runs scipy's least-squares search on three targets. The frequency at tt and mid-code must be
+as high at −40 °C as at 125 °C, and each end within ±0.5 % of 27 °C. The two coverage margins
+must be equal within 0.3 %, with f(16) at tt inside 30 to 34 MHz. The slow margin is that of
+f(31) at slow_hot and sf_cap_wcs over 31.68 MHz and the fast margin that of f(0) at fast_cold and
+fs_cap_bcs under 32.32 MHz, each after three sigma of the untrimmed frequency's mismatch is taken
+off. The step at code 0 at sf_cap_wcs must reach the calibration's step less 0.01 %, because
+nothing else widens the trim range that the mismatch eats into. The sigma comes from 30 seeds at
+slow_hot and fast_cold, run at the start and again at the end, where the step at code 0 is also
+measured at every corner. Each evaluation is one design point run at nine conditions, each in its
+own run folder with one ngspice thread, side by side on a process pool. The derivatives come
+from one step in each size, run together. The search is bounded by a count of evaluations
+(`--evaluations`, 24 by default). A search that misses a target prints the target and by how much,
+and leaves the design point as it was. The run report (runs/refine_NAME.md) holds every
+evaluation's sizes and figures, and the model's frequency beside ngspice's at the start and at the
+end.
+
 | Step | Command | Output |
 |---|---|---|
 | Tables | `ready-ramp tables` | build/tables/CORNER.npz, about 2 minutes on 8 cores |
@@ -206,6 +224,7 @@ osc32m, osc32m_lp (3.5 uA, a smaller ramp capacitor) and osc32m_hc (7 uA, a larg
 | Model check | `ready-ramp compare` | the model against the trip, half and core benches |
 | Size | `ready-ramp size specs/NAME.toml`, or `make size` for all three | design/NAME.json, committed, about 4 minutes a target; osc32m's goes to build/sized/osc32m.json |
 | Other designs' netlists | `make designs` | build/designs/NAME/*.spice for the model bench |
+| Refine | `ready-ramp refine design/NAME.json`, or `make refine` for osc32m | the design point and runs/refine_NAME.md, both committed, about 40 minutes on 7 cores |
 
 `readyramp/corners.py` reduces per-corner figures to the worst one for each row of the
 specification, the least margin for a bounded row and the largest value for a measured one.
@@ -246,7 +265,7 @@ and `make benches` repeats the tt runs of the comparator. Areas are bounding box
 | osc_cmc area | 870 um² | `signoff run signoff/osc32m.toml` |
 | osc_latch area | 376 um² | `signoff run signoff/osc32m.toml` |
 | osc_ref area | 3942 um² | `signoff run signoff/osc32m.toml` |
-| osc_trim area | 6411 um² | `signoff run signoff/osc32m.toml` |
+| osc_trim area | 6293 um² | `signoff run signoff/osc32m.toml` |
 | Reference current into a trim-like load, five corners at 27 °C and 1.20 V | 2.09 uA to 2.40 uA, extracted | runs/ref.md |
 | Reference current from 1.08 V to 1.32 V | within 0.07 % at every corner and temperature | runs/ref.md |
 | Reference current sigma over 30 mismatch seeds | 1.60 % at slow_hot, 1.73 % at fast_cold | runs/ref.md |
@@ -255,12 +274,12 @@ and `make benches` repeats the tt runs of the comparator. Areas are bounding box
 | MSB step sigma over 30 mismatch seeds | 0.077 LSB at tt, 0.064 at slow_hot, 0.093 at fast_cold | runs/trim_mirror.md |
 | Ibias1 settling to 0.1 % after the MSB step, extracted | 116 ns to 143 ns, against the project's 100 ns, a miss | runs/trim_mirror.md |
 | Supply under 1 % of its running value after EN falls, extracted | 26 ns to 76 ns | runs/trim_mirror.md |
-| Trip voltage at code 16, tt, 1.20 V | 0.340 V | runs/trip.md, `make trip` |
-| Largest supply deviation of the trip at tt, 1.08 V to 1.32 V | 0.52 % | runs/trip.md, `make trip` |
-| Core frequency at mid-code currents, tt | 31.95 MHz | `make core` |
-| Core duty cycle, tt | 49.47 % | `make core` |
-| Core supply current, tt | 20.5 uA | `make core` |
-| Simulation cost of the core, 0.05 ns step | 0.053 simulated us per core-second with 8 other runs on the machine; 0.113 alone on the first design | `make core`, runs/core.md |
+| Trip voltage at code 16, tt, 1.20 V | 0.342 V | `make trip` on the refined osc_cmc, 2026-12-25 |
+| Largest supply deviation of the trip at tt, 1.08 V to 1.32 V | 0.51 % | `make trip` on the refined osc_cmc, 2026-12-25 |
+| Core frequency at mid-code currents, tt | 31.76 MHz | `make core` on the refined cells, 2026-12-25 |
+| Core duty cycle, tt | 49.47 % | `make core` on the refined cells, 2026-12-25 |
+| Core supply current, tt | 20.5 uA | `make core` on the refined cells, 2026-12-25 |
+| Simulation cost of the core, 0.05 ns step | 0.079 simulated us per core-second with 7 other runs on the machine; 0.113 alone on the first design | `make core`, runs/core.md |
 | Core frequency sigma over 30 mismatch seeds | 0.62 % at slow_hot, 0.73 % at fast_cold | runs/core_mismatch.md |
 | t_cmp at tt | 2.46 ns, 14 % of the half period | runs/half.md |
 | Latch release delay at tt | 0.50 ns and 0.58 ns for the two toggles | runs/latch.md |
@@ -268,19 +287,21 @@ and `make benches` repeats the tt runs of the comparator. Areas are bounding box
 | Table build, five corners | 152 s on 8 cores | runs/tables.md |
 | Model against ngspice on three sized designs at tt, slow_hot and fast_cold, schematic | frequency within 1.60 %, supply current within 0.58 %, mirror knee within 1.65 % | runs/model.md, `signoff sim signoff/osc32m.toml model` |
 | Model bench cost | 7.5 core-minutes for the three corners | runs/model.md |
-| Size step | osc32m_lp: 8.04 um ramp capacitor, NM0 3.30 um; osc32m_hc: 15.86 um, NM0 6.30 um; osc32m: 9.75 um, NM0 4.10 um against the committed 9.84 um and 4.6 um | runs/sizing.md |
-| osc32m on the schematic at tt, code 16 | 32.32 MHz, 49.68 % duty, 35.9 uA, start-up 1.11 us | runs/coverage.md |
-| Trim range on the schematic at tt, osc bench | 27.51 MHz to 36.76 MHz | runs/coverage.md |
-| Coverage on the schematic without mismatch | f(31) 4.4 % above 31.68 MHz at slow_hot, f(0) 4.7 % below 32.32 MHz at fast_cold | runs/coverage.md |
-| Untrimmed frequency sigma at code 16 over 30 mismatch seeds, whole osc32m on the schematic | 1.38 % at slow_hot, 1.81 % at fast_cold, against 0.7 %, a miss | runs/mismatch.md |
-| Coverage with three sigma of that spread taken off | f(31) at slow_hot 0.03 % above 31.68 MHz; f(0) at fast_cold 0.44 % above 32.32 MHz, a miss | runs/coverage.md |
-| Drift on the schematic | 0.64 % to 1.12 % over the corners, against 3 % | runs/drift.md |
-| Trim unit, 0.5 um by 32 um | MSB step spread 0.095 LSB at fast_cold, the worst corner, against 0.1 LSB | runs/trim_unit.md |
+| Size step | osc32m_lp: 8.04 um ramp capacitor, NM0 3.30 um; osc32m_hc: 15.86 um, NM0 6.30 um; osc32m: 9.75 um, NM0 4.10 um | runs/sizing.md |
+| Refine step on osc32m | ramp capacitor 9.84 to 9.89 um, NM0 4.6 to 4.52 um, trim unit 32 to 30.78 um long, in 5 evaluations, 158 core-minutes with the mismatch runs | runs/refine_osc32m.md |
+| Temperature slope at tt after the refine step, refine's runs | +0.14 % at −40 °C and +0.15 % at 125 °C against 27 °C | runs/refine_osc32m.md |
+| Step at code 0 after the refine step, refine's runs | 1.085 % to 1.197 % over the five corners, most at sf_cap_wcs | runs/refine_osc32m.md |
+| osc32m on the schematic at tt, code 16 | 32.27 MHz, 49.68 % duty, 36.0 uA, start-up 1.08 us | runs/coverage.md |
+| Trim range on the schematic at tt, osc bench | 27.33 MHz to 36.82 MHz | runs/coverage.md |
+| Coverage on the schematic without mismatch | f(31) 4.4 % above 31.68 MHz at slow_hot, f(0) 5.3 % below 32.32 MHz at fast_cold | runs/coverage.md |
+| Untrimmed frequency sigma at code 16 over 30 mismatch seeds, whole osc32m on the schematic | 1.377 % at slow_hot, 1.795 % at fast_cold, against 0.7 %, a miss | runs/refine_osc32m.md, runs/mismatch.md |
+| Coverage with three sigma of that spread taken off | f(31) at slow_hot 0.11 % above 31.68 MHz; f(0) at fast_cold 0.19 % below 32.32 MHz | runs/coverage.md |
+| Drift on the schematic | 0.58 % to 1.21 % over the corners, against 3 % | runs/drift.md |
+| Trim unit, 0.5 um by 30.78 um | MSB step spread 0.097 LSB at fast_cold, the worst corner, against 0.1 LSB | runs/trim_unit.md |
 
 The core bench feeds the extracted halves and latch from bench currents, not from osc_trim,
-so its frequency is not the oscillator's. The core bench's figures are of the cells of commit
-2d17368, which are those of the commit after it; runs/core.md describes the bench on the first
-design.
+so its frequency is not the oscillator's. The core bench's figures are of the refined cells;
+runs/core.md describes the bench on the first design.
 
 ## Sign-off
 

@@ -133,6 +133,53 @@ step of one leg, and every other code at that corner passed the check, so the ca
 known from this run; the trim mirror's slow settling after a step (*Trim mirror*) is the
 first suspect. The run was not repeated with longer holds.
 
+## After the refine step
+
+`ready-ramp refine` moved the ramp capacitor from 9.84 um to 9.89 um, NM0 from 4.6 um to 4.52 um
+and the trim unit from 32 um to 30.78 um long, which widens the trim range until the step at
+code 0 at sf_cap_wcs is 1.197 % (*Size step*, section Refinement against ngspice). The osc
+testbench on the refined schematic netlists, on 2026-12-25:
+
+    signoff sim signoff/osc32m.toml osc --schematic -j 5 --corner tt,slow_hot,fast_cold,sf_cap_wcs,fs_cap_bcs --at code=0,16,31 --out runs/raw/coverage_refined > runs/raw/coverage_refined.txt
+
+| Corner | f(0) | f(16) | f(31) | Duty at 16 | Supply current at 16 | Supply current at 31 | Start-up at 16 | Limit | Margin | Margin with three sigma |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27.327 MHz | 32.269 MHz | 36.815 MHz | 49.68 % | 36.0 uA | 38.0 uA | 1.08 us | | | |
+| slow_hot | 24.535 MHz | 28.996 MHz | 33.081 MHz | 49.57 % | 31.8 uA | 33.6 uA | 1.51 us | f(31) ≥ 31.68 MHz | 4.42 % | 0.11 % |
+| fast_cold | 30.610 MHz | 35.947 MHz | 40.876 MHz | 49.75 % | 40.3 uA | 42.4 uA | 0.89 us | f(0) ≤ 32.32 MHz | 5.29 % | 0.19 % |
+| sf_cap_wcs | 25.410 MHz | 30.210 MHz | 34.628 MHz | 49.72 % | 37.9 uA | 40.1 uA | 1.09 us | f(31) ≥ 31.68 MHz | 9.31 % | 4.79 % |
+| fs_cap_bcs | 29.515 MHz | 34.635 MHz | 39.342 MHz | 49.62 % | 34.4 uA | 36.1 uA | 1.10 us | f(0) ≤ 32.32 MHz | 8.68 % | 3.76 % |
+
+The last column takes off three times the sigma that the refine step measured at the refined
+sizes over 30 seeds, 1.377 % at slow_hot for the slow corners and 1.795 % at fast_cold for the
+fast ones: at slow_hot 33.081·(1 − 0.04131) = 31.714 MHz, and at fast_cold 30.610·(1 + 0.05385) =
+32.258 MHz. Both bounds now hold with the mismatch taken off, by 0.11 % and 0.19 %, where the
+design before the refine step missed the fast one by 0.44 %. The two margins differ by 0.08 %,
+and the refine step's own runs put them at 0.148 % and 0.165 %: its f(31) at slow_hot and f(0)
+at fast_cold, measured over 20 periods at a tighter reltol, lie 0.04 % and 0.03 % above this
+testbench's. The range f(31)/f(0) is 1.33 to 1.36.
+
+## Trim testbench after the refine step
+
+The first command of *Running it*, with `-j 3 --out runs/raw/trim_refined`, on the refined
+schematic netlists on 2026-12-25 (five runs of 14 to 15 minutes of CPU each):
+
+| Corner | f(0) | f(1) | f(16) | f(31) | Largest step | Monotonic | Largest supply current | settle_max_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt | 27.328 MHz | 27.637 MHz | 32.269 MHz | 36.817 MHz | 1.133 % (0 to 1) | 1 | 38.02 uA | 0.024 % |
+| slow_hot | 24.550 MHz | 24.832 MHz | 29.008 MHz | 33.091 MHz | 1.148 % (0 to 1) | 1 | 33.67 uA | 0.008 % |
+| fast_cold | 30.614 MHz | 30.944 MHz | 35.950 MHz | 40.877 MHz | 1.107 % (1 to 2) | 1 | 42.52 uA | 0.051 % |
+| sf_cap_wcs | 25.411 MHz | 25.714 MHz | 30.208 MHz | 34.629 MHz | 1.193 % (0 to 1) | 1 | 40.14 uA | 0.099 % |
+| fs_cap_bcs | 29.514 MHz | 29.835 MHz | 34.635 MHz | 39.341 MHz | 1.103 % (1 to 2) | 1 | 36.20 uA | 0.019 % |
+
+Every corner now prints its figures, fast_cold included, where it printed none on the design
+before (the pending row `miss:trim_bench_fast_cold` held that until this run). Every step raises the frequency, and the largest is 1.193 %, at
+sf_cap_wcs from code 0 to 1, under the calibration's 1.2 % and the limit of 1.5 %. Note that
+code 0 at sf_cap_wcs passed the testbench's own settle check by little (0.099 % against 0.1 %).
+The step at code 0 reads 0.005 % to 0.009 % lower here than in the refine step's own runs
+(1.197 % at sf_cap_wcs), which hold each code from EN in its own transient. The testbench
+agrees with the osc testbench above within 0.06 %.
+
 ## Configuration
 
 | Item | Value |

@@ -135,3 +135,37 @@ commit 3247469, gave 0.65 %, 1.16 %, 1.02 %, 0.59 % and 0.75 %.
 With NM0 and the Ibias1 source drawn as single fingers, which are not drawn like the trim's
 diode that the source copies (commit ac1557a), f(16) at tt fell to 30.63 MHz and the drift at
 fast_cold rose to 1.97 %; the design keeps the fingers.
+
+## After the refine step
+
+`ready-ramp refine` moved NM0 to 4.52 um, the ramp capacitor to 9.89 um and the trim unit to
+30.78 um long (*Size step*, section Refinement against ngspice). Run on 2026-12-25 on the refined
+schematic netlists with
+
+    signoff sim signoff/osc32m.toml drift --schematic -j 5 --out runs/raw/drift_refined > runs/raw/drift_refined.txt
+
+| Corner | f(27 °C, 1.20 V) | Drift | Worst point |
+|---|---|---|---|
+| tt | 32.28 MHz | 0.58 % | −40 °C, 1.08 V |
+| slow_hot | 29.31 MHz | 1.21 % | −40 °C, 1.32 V |
+| fast_cold | 36.04 MHz | 0.83 % | −40 °C, 1.08 V |
+| sf_cap_wcs | 30.21 MHz | 0.62 % | −40 °C, 1.32 V |
+| fs_cap_bcs | 34.64 MHz | 0.67 % | −40 °C, 1.32 V |
+
+Every corner is within the 3 % limit, and the project's goal of ±1 % is missed only at slow_hot
+(1.21 %). All nine points, in MHz:
+
+| Corner | −40 °C, 1.08 V | −40 °C, 1.20 V | −40 °C, 1.32 V | 27 °C, 1.08 V | 27 °C, 1.20 V | 27 °C, 1.32 V | 125 °C, 1.08 V | 125 °C, 1.20 V | 125 °C, 1.32 V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 32.088 | 32.321 | 32.450 | 32.139 | 32.275 | 32.370 | 32.262 | 32.383 | 32.380 |
+| slow_hot | 29.176 | 29.516 | 29.666 | 29.060 | 29.312 | 29.421 | 29.012 | 29.178 | 29.213 |
+| fast_cold | 35.744 | 35.871 | 35.991 | 35.919 | 36.043 | 36.094 | 36.244 | 36.333 | 36.311 |
+| sf_cap_wcs | 30.055 | 30.258 | 30.402 | 30.080 | 30.214 | 30.311 | 30.226 | 30.318 | 30.326 |
+| fs_cap_bcs | 34.451 | 34.681 | 34.874 | 34.492 | 34.643 | 34.739 | 34.560 | 34.674 | 34.687 |
+
+At tt and 1.20 V the frequency lies +0.14 % above its 27 °C value at −40 °C and +0.33 % above it
+at 125 °C, against +0.46 % at 125 °C before. The refine step's own runs, each a steady supply from
+EN, give +0.14 % and +0.15 %. The 125 °C, 1.20 V point of this testbench is measured 0.38 us after
+the supply has stepped from 1.08 V, so the two testbenches agree at −40 °C and differ by 0.18 % at
+125 °C. Both put each end within the refine step's ±0.5 %.
+

@@ -212,3 +212,18 @@ Each kind of figure was checked once against a second simulation:
 The readers of the bench (periods, supply charge, diode voltage and knee, and the files that
 ngspice writes) are tested against synthetic waveforms and sweeps in
 tests/test_model_bench.py.
+
+### After the refine step
+
+The refine step changed osc32m's ramp capacitor, NM0 and trim unit (runs/sizing.md). The same
+bench with `--schematic` on 2026-12-25, output in runs/raw/model_refined.txt, gave for osc32m:
+
+| Corner | Frequency, model / ngspice | Supply current, model / ngspice | Knee, model / ngspice |
+|---|---|---|---|
+| tt | 32.209 / 32.266 MHz (−0.18 %) | 36.07 / 36.09 uA (−0.05 %) | 0.2888 / 0.2841 V (+1.65 %) |
+| slow_hot | 28.916 / 29.017 MHz (−0.35 %) | 31.79 / 31.86 uA (−0.23 %) | 0.2789 / 0.2757 V (+1.16 %) |
+| fast_cold | 35.981 / 35.980 MHz (+0.00 %) | 40.44 / 40.41 uA (+0.06 %) | 0.2847 / 0.2815 V (+1.14 %) |
+
+osc32m_lp and osc32m_hc are unchanged, so the worst errors over the three designs stay 1.603 %,
+0.583 % and 1.655 %. The osc bench on the refined schematic gave 32.269, 28.996 and 35.947 MHz
+(runs/coverage.md), within 0.1 % of this bench's frequencies.

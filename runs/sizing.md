@@ -89,14 +89,14 @@ at the corner's own supply, and at least 0.29 V below it with each corner taken 
 
 ### The size output of osc32m and the committed design
 
-The size step gives osc32m NM0 at 4.10 um and a 9.75 um ramp capacitor. The committed design
-keeps NM0 at 4.6 um and the capacitor at 9.84 um, which were set from runs of the drift
-and osc benches. At those sizes the model puts the frequency at 32.13, 32.26 and 32.61 MHz at
+The size step gives osc32m NM0 at 4.10 um and a 9.75 um ramp capacitor. Before the refine
+step, the committed design kept NM0 at 4.6 um and the capacitor at 9.84 um, which were set from
+runs of the drift and osc benches. At those sizes the model puts the frequency at 32.13, 32.26 and 32.61 MHz at
 −40, 27 and 125 °C (tt, 1.20 V), a slope of +1.48 %, where the drift bench measured 32.34,
 32.34 and 32.49 MHz, +0.46 % (runs/drift.md). The currents agree within 0.2 % at both ends, so
 about 1 % of slope over the 165 °C lies in the model's comparator delay and Vgs0 terms. This is
-inside the model's 5 % accuracy but not good enough to place NM0; the refine step
-(`unbuilt:sizer:refine`) places it against ngspice. The model bench run at 125 °C
+inside the model's 5 % accuracy but not good enough to place NM0, so the refine step places
+it against ngspice (next section). The model bench run at 125 °C
 (`signoff sim signoff/osc32m.toml model --corner tt --at temp=125`) shows the same: osc32m ran
 at 32.395 MHz on ngspice against the model's 32.607 MHz (+0.65 %), where at 27 °C the model was
 0.20 % low, and the supply current and the knee agreed within 0.31 % and 0.14 %.
@@ -107,3 +107,55 @@ build/sized/osc32m.json as design/osc32m.json, `ready-ramp netlist`, `ready-ramp
 2026-12-25, and `signoff sim signoff/osc32m.toml osc --corner tt,slow_hot,fast_cold` on the
 schematic gave 32.02, 28.60 and 35.79 MHz at code 16, against the size step's 31.99, 28.55 and
 35.85 MHz, with a duty cycle of 49.69 %, 49.57 % and 49.76 % and 35.9, 31.7 and 40.2 uA.
+
+## Refinement against ngspice
+
+`ready-ramp refine design/osc32m.json` moves the ramp capacitor's width, NM0's width and the
+trim unit's length of the committed design point against ngspice, as the README describes.
+Its run report, runs/refine_osc32m.md, is written by the command and holds every evaluation.
+You repeat it with `make refine`, which also writes the netlists.
+
+The first run, on 2026-12-25, stopped before its search: seed 10 at fast_cold read a period
+that moved by 0.060 % within its 20 measured periods, against a settle check of 0.05 %. A run of
+that seed to 5.6 us showed the mean of 8 periods wandering by ±0.07 % from 1.2 us on, with no
+trend, and a run at sf_cap_wcs showed the mean of 20 periods wandering by 0.05 % at the default
+reltol, 0.013 % at reltol = 1e-4 (19 % more CPU time) and 0.015 % at trtol = 1. Since the step at
+code 0 is steered to within 0.01 %, every refine run now uses reltol = 1e-4, and the settle check
+is 0.1 %, the trim bench's own.
+
+The second run, the same day with `--jobs 7`, met every target after 5 evaluations:
+
+| Size | Before | After |
+|---|---|---|
+| Ramp capacitor width | 9.84 um | 9.89 um |
+| NM0 width | 4.6 um | 4.52 um |
+| Trim unit length | 32 um | 30.78 um |
+
+| Figure, refine's own runs | Before | After | Target |
+|---|---|---|---|
+| f(16) at tt, 27 °C | 32.328 MHz | 32.272 MHz | 30 to 34 MHz |
+| f at −40 °C and 125 °C against 27 °C, tt | +0.057 %, +0.285 % | +0.138 %, +0.149 % | within ±0.5 % |
+| Step at code 0 at sf_cap_wcs | 1.143 % | 1.197 % | 1.19 % ± 0.01 %, at most 1.2 % |
+| Slow and fast coverage margins, three sigma taken off | +0.101 %, −0.418 % | +0.148 %, +0.165 % | equal within 0.3 %, each at least 0 |
+| Untrimmed sigma at slow_hot and fast_cold, 30 seeds | 1.377 %, 1.796 % | 1.377 %, 1.795 % | |
+
+The step at code 0 at the other corners was 1.140 % (tt), 1.157 % (slow_hot), 1.085 %
+(fast_cold) and 1.096 % (fs_cap_bcs). The run took 171 ngspice runs (5 evaluations of 9, 8 step
+runs and 2 × 60 mismatch runs), 158 core-minutes and 27 minutes on 7 cores. The mismatch runs
+are three quarters of it.
+
+The refine step's figures were checked against second simulations:
+
+| Figure | refine | Second simulation |
+|---|---|---|
+| Untrimmed sigma at the start, slow_hot and fast_cold | 1.377 %, 1.796 % | 1.38 %, 1.81 % from `signoff sim osc` over seeds 1 to 30 on the same design, whose header also loads the kit's other mismatch sections, so the draws need not be the same (runs/mismatch.md) |
+| f(16) at tt, refined | 32.272 MHz | 32.269 MHz, osc testbench (runs/coverage.md) |
+| f(31) at slow_hot, f(0) at fast_cold, refined | 33.094 MHz, 30.618 MHz | 33.081 MHz, 30.610 MHz, osc testbench |
+| Coverage margins with three sigma, refined | +0.148 %, +0.165 % | +0.11 %, +0.19 % from the osc testbench's frequencies |
+
+The slope figure is checked against a hand calculation from three frequencies in
+tests/test_refine.py, and the search against a stub with a known optimum there. The model's
+frequency beside ngspice's is in the report: at the refined sizes the model lies between −0.77 %
+and +0.60 % of ngspice over the nine search conditions, and its slope at tt from −40 °C to
+125 °C is +1.26 % against ngspice's +0.01 % (`miss:model_slope`).
+

@@ -107,6 +107,14 @@ tests/test_mismatch.py checks the tool against each row to 0.1 %, which catches 
 
 As a second check, a 1 um by 1 um unit at tt (gm/ID = 29.7 1/V from the tables) gives 0.65 LSB, close to the 0.67 LSB that finding R6 reports for units of 1 um² in 30 mismatch samples.
 
+## After the refine step
+
+The refine step shortened the unit to 30.78 um, and the design point's s0 became 1.245 %, the
+model's at the refined sizes. `python3 -m readyramp.cli trim-unit --lengths 30.78` on 2026-12-25
+gives an MSB step spread of 0.0821 LSB at tt, 0.0681 at slow_hot, 0.0967 at fast_cold, 0.0816 at
+sf_cap_wcs and 0.0825 at fs_cap_bcs, so the 0.5 um by 30.78 um unit still meets 0.1 LSB at every
+corner. The mirror testbench over 30 seeds (*Trim mirror*) was not run again on it.
+
 ## Configuration
 
 | Item | Value |
