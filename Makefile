@@ -4,7 +4,7 @@ PYTHON ?= python3
 TOOL = $(PYTHON) -m readyramp.cli
 CONFIG = signoff/osc32m.toml
 
-.PHONY: all install netlist netlist-check layout rules signoff test benches trip core tables extracted latch compare check lock clean size designs refine
+.PHONY: all install netlist netlist-check layout rules signoff test benches trip core tables extracted latch compare check lock clean size designs refine lint
 
 all: netlist layout rules signoff
 
@@ -87,7 +87,11 @@ compare: tables extracted
 	mkdir -p runs/raw
 	$(TOOL) compare
 
-check: netlist-check layout rules test benches compare designs
+# calibration state machine, every Verilator warning on
+lint:
+	verilator --lint-only -Wall rtl/osc_cal.v
+
+check: netlist-check lint layout rules test benches compare designs
 	signoff run $(CONFIG)
 
 # copy the locked specification while developing; CI uses the committed copy

@@ -106,8 +106,14 @@ First review
      - shown on the schematic
    * - R7
      - The last step of the calibration and its counting budget had no margin.
-     - The state machine is not built yet (``unbuilt:cal:rtl``).
-     - open
+     - ``rtl/osc_cal.v`` measures the chosen code and its neighbour on the side of the target
+       on long windows of 400 edges, and one code further only while the count stays on the
+       same side. It counts both CLK edges in the CLK domain and hands the sum to the
+       reference domain with a request and acknowledge. The Icarus case with f(16) = +1.9 %
+       and f(15) = +0.65 % chooses 14, the code nearest the target, and every case runs with a
+       reference of 8 MHz, 1 MHz or 32.768 kHz (``tests/test_osc_cal.py``). The cal bench on
+       the oscillator is not built yet (``osc32m:spec:cal``).
+     - shown in Icarus
    * - R8
      - The Illinois reference could not bracket the calibrated code.
      - The continuous-bias search is not built yet (``unbuilt:cal:illinois``).
@@ -157,15 +163,18 @@ arithmetic and two small models, without simulation. Each is open until its part
        and a short count of k+1 that is one edge low keep k+1. Nor do the search bits measure
        both neighbours of the final code.
      - high, the cal rows fail
-     - Icarus cases at a decision edge with both long counts one edge off in opposite senses,
-       and the cal bench at every corner (``unbuilt:cal:rtl``, ``osc32m:spec:cal``).
-     - open
+     - Icarus cases at a decision edge: f(20) = −0.03 % and f(21) = +1.17 %, with the long
+       count of each code moved by one edge either way by a half-period slip of the tabled
+       oscillator, all four combinations choosing 20 (``tests/test_osc_cal.py``). The cal
+       bench at every corner is not built yet (``osc32m:spec:cal``).
+     - shown in Icarus
    * - R13
      - A window synchronised on one CLK edge spans whole periods, so a count of both edges is
        always even and can be two edges off, 1.14 % at 336 edges.
      - high, the cal rows fail
-     - An Icarus case that fails when every count is even (``unbuilt:cal:rtl``).
-     - open
+     - ``tests/test_osc_cal.py::test_counts_are_not_all_even`` fails when every count of three
+       calibrations at different reference phases is even.
+     - shown in Icarus
    * - R14
      - At a 16.5 % delay share, s0 = 1.2 % gives a frequency range of only 1.30, which leaves
        a window of 0.18 MHz for the untrimmed frequency once rppd, drift and three sigma of
@@ -334,19 +343,18 @@ carried in the reason of its pending row and must be met when the part is built.
        whose untrimmed frequency is 2 % low at slow_hot ends near −2.9 % after calibration,
        and no row sees it, because cal runs the corners without mismatch and cal_mc runs
        mismatch only at tt.
-     - The coverage bounds of ``ready-ramp size`` must add three sigma of the untrimmed
-       frequency's mismatch, simulated at slow_hot and fast_cold
-       (``unbuilt:sizer:refine``), and ``ready-ramp characterise`` must run the
-       calibration with mismatch at both corners (``unbuilt:study:crossings``). Over 30
-       seeds the extracted core alone spreads the frequency by a sigma of 0.62 % at
-       slow_hot and 0.73 % at fast_cold (``runs/core_mismatch.md``), so three sigma takes
-       about 2 % of the 3 % that the plan leaves on each side, before the reference and
-       the trim mirror add theirs. The case holds.
+     - ``ready-ramp refine`` takes three sigma of the untrimmed frequency's mismatch, run
+       over 30 seeds at slow_hot and fast_cold, off both coverage margins, and on the refined
+       osc32m both bounds hold by 0.11 % and 0.19 % on the schematic with 1.377 % and 1.795 %
+       sigma (``runs/coverage.md``, ``runs/refine_osc32m.md``). ``ready-ramp characterise``
+       must still run the calibration with mismatch at both corners
+       (``unbuilt:study:crossings``).
      - open
    * - 2
      - A calibration started together with EN counts a clock that has not settled, keeps
        the MSB at fast_cold and ends about 15 % fast.
-     - The state machine must wait a fixed number of reference cycles after EN rises,
-       longer than the worst start-up, before its first window, and an Icarus case must
-       start CLK late (``unbuilt:cal:rtl``).
-     - open
+     - ``rtl/osc_cal.v`` waits WAIT_START reference cycles after EN rises, 2 us by default
+       against the worst start-up of 1.51 us on the schematic (``runs/coverage.md``), and the
+       Icarus case ``test_clk_starting_late`` starts CLK 1.9 us after EN and still calibrates
+       to the nearest code. The cal bench on the oscillator is not built yet.
+     - shown in Icarus

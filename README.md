@@ -8,8 +8,9 @@ SoCs with a 5-bit binary trim and a calibration state machine.
 Today the tool sizes a design point from a target specification with its model of the
 oscillator and refines it against ngspice, writes the netlists of osc32m's five cells from the
 design point, draws four of the cells and signs them off in DRC, LVS and extraction, and runs the
-benches of the whole oscillator on the schematic. The layout of the top cell and the calibration
-state machine are not built yet, and several rows of the specification are not met, so the main
+benches of the whole oscillator on the schematic, and its calibration state machine passes its
+Icarus testbenches. The layout of the top cell and the calibration bench on the oscillator are
+not built yet, and several rows of the specification are not met, so the main
 job ends with `SIGNOFF OPEN`. signoff/pending lists every row and part that
 is not met or not built, with its figure. Only a run whose last line is `SIGNOFF PASS` is
 signed off.
@@ -253,6 +254,60 @@ yet, so its benches run on the schematic.
 The trim bench takes about 14 core-minutes a corner, so it is declared in
 signoff/characterise.toml, which includes the sign-off configuration, rather than in every
 sign-off run. Its rows stay on the pending list until it fits.
+
+## Calibration
+
+rtl/osc_cal.v sets the trim code so that CLK runs at the target against a reference clock. After
+EN rises it waits WAIT_START reference cycles, longer than the oscillator's start-up, and then
+searches from the MSB down on short windows: a bit stays set when the count is at or below the
+target, because a higher code gives a higher frequency. The code found is then measured on a long
+window, with its neighbour on the side of the target, and with one code further only while that
+neighbour's count stays on the same side. The code whose count lies nearest the target is kept,
+clamped to 0 and 31. Every code step is followed by WAIT_STEP reference cycles for the trim to
+settle. EN low stops the search and clears DONE, and EN high starts a whole calibration again.
+
+Both edges of CLK are counted in the CLK domain, by a counter on the rising edges gated by the
+window synchronised on rising edges and a counter on the falling edges gated by the window
+synchronised on falling edges, so the count can be odd, as a count of both edges in one window
+synchronised on one edge could not (design review R13). The sum
+is handed to the reference domain with a request and acknowledge once both gates have closed.
+
+| Port | Direction | Description |
+|---|---|---|
+| ref_clk | input | Reference clock |
+| rst_n | input | Asynchronous reset, low active |
+| en | input | High starts a calibration; it is synchronised to ref_clk |
+| clk | input | CLK of osc32m |
+| trim[4:0] | output | Trim code, 16 until the search sets it |
+| done | output | High once trim holds the result, until EN falls |
+| count[15:0] | output | Edges counted at the result's code in a long window |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| WAIT_START | 16 | Reference cycles after EN before the first window, 2 us at 8 MHz |
+| WAIT_STEP | 8 | Reference cycles after every code step, 1 us at 8 MHz |
+| SHORT_CYCLES, SHORT_TARGET | 13, 104 | Search window and its count at the target, 1.625 us at 8 MHz |
+| LONG_CYCLES, LONG_TARGET | 50, 400 | Final window and its count at the target, 6.25 us at 8 MHz |
+| COUNT_BITS, TIMER_BITS | 16, 20 | Widths of the counts and of the reference-cycle timer |
+
+A target count is 2·f·W/f_ref for a window of W reference cycles, so it must come out as a whole
+number for the reference that you use. The long window's 400 edges keep the counting error at
+0.25 %, which with half of a 1.2 % step and 0.1 % for the simulator stays under 0.95 %. With the
+defaults DONE rises 37 us after EN when two codes are measured on long windows (29 us for one,
+about 45 us for three), against the plan's 22 us, so the cal bench will choose shorter waits or a
+faster reference. WAIT_STEP of 1 us follows the trim testbench, where every code held 1 us passed its
+settle check of 0.1 % (runs/coverage.md); Ibias1 settles to 0.1 % 143 ns after the MSB step at
+the slowest corner (runs/trim_mirror.md).
+
+`make lint` runs `verilator --lint-only -Wall` on it, and tests/test_osc_cal.py runs the Icarus
+testbench tests/osc_cal_tb.v against an oscillator that runs at a tabled frequency for each code.
+The cases choose every code with 1.2 % steps, codes on both sides of the half-step with unequal
+steps up to 1.5 %, codes at a decision edge with the long counts moved by one edge either way,
+targets beyond codes 0 and 31, a CLK that starts 1.9 us after EN, an unrelated phase with EN
+dropped during the search, and references of 1 MHz and 32.768 kHz. Each case checks the chosen
+code against the code whose tabled frequency lies nearest the target, and one case fails when
+every count is even. The sign-off run plants the fault cal_wrong_sense, which keeps a search bit
+when the count lies above the target, and the same tests must fail.
 
 ## Figures so far
 
