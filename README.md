@@ -106,13 +106,14 @@ tests with
 
     make install check
 
-which compares the committed netlists with the design point, draws the layouts, checks the
-trim array, and runs pytest, the trip and core benches with their report checks (`make
+which compares the committed netlists with the design point, lints the calibration state
+machine, draws the layouts, checks the trim array, and runs pytest, the trip and core benches with their report checks (`make
 benches`), the device tables and the model check (`make compare`) and then the whole
 `signoff run signoff/osc32m.toml` on what it has just built. It fails when any of them fails,
-and took 30 minutes on 2 cores (1779 s under `taskset -c 0,1` at commit 26bccec, which added the
-model bench, for the whole `.ci/run`, with the machine's other six cores mostly idle); the
-sign-off run's spec check took 1201 s of it. At commit a98f0b0, with other simulations running
+and took 31 minutes on 2 cores (1831 s for `make install check` under `taskset -c 0,1` at
+commit 32222cd, the refined design, with the machine's other six cores mostly idle); the
+sign-off run's spec check took 1233 s of it. At commit 26bccec, which added the model bench, the
+whole `.ci/run` took 1779 s. At commit a98f0b0, with other simulations running
 on the other six cores, it took 2330 s. `.ci/run` installs the system packages first and then runs the same
 command.
 
