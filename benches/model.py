@@ -93,11 +93,7 @@ def running(time, clk, supply, vdd):
     if spread > SETTLED:
         raise BenchError(f"the last {WINDOW} periods differ by up to {spread * 100:.2f} %, "
                          f"more than the {SETTLED * 100:g} % of a settled oscillator")
-    inside = (time > edges[0]) & (time < edges[-1])
-    times = numpy.r_[edges[0], time[inside], edges[-1]]
-    currents = numpy.interp(times, time, supply)
-    charge = numpy.sum((currents[1:] + currents[:-1]) / 2 * numpy.diff(times))
-    return 1e-6 / period, abs(charge) / (edges[-1] - edges[0]) * 1e6
+    return 1e-6 / period, refine.mean_current_ua(time, supply, edges[0], edges[-1])
 
 
 def knee(vout, current_on, current_off):

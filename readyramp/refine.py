@@ -58,33 +58,21 @@ class Knob:
     low: float
     high: float
     grid: float
+    fingers: bool = False
 
     def snap(self, value):
         value = min(max(value, self.low), self.high)
-        if self.name == "nm0":
-            # NM0 is drawn as equal fingers, so its width snaps to a width that splits on the grid
+        if self.fingers:
+            # a device drawn as equal fingers snaps to a width that splits on the grid
             return sizing._grid(value, self.grid)
         return round(round(value / self.grid) * self.grid, 4)
 
 
 KNOBS = (
     Knob("ramp_cap", "cmc.ramp_cap.w", 0.1, 2.0, 40.0, 0.01),
-    Knob("nm0", "cmc.nm0.w", 0.2, 1.0, 12.0, 0.01),
+    Knob("nm0", "cmc.nm0.w", 0.2, 1.0, 12.0, 0.01, fingers=True),
     Knob("unit_length", "trim.unit.l", 1.0, 16.0, 64.0, 0.01),
 )
-
-
-def get(point, key):
-    for part in key.split("."):
-        point = point[part]
-    return point
-
-
-def put(point, key, value):
-    *parents, last = key.split(".")
-    for part in parents:
-        point = point[part]
-    point[last] = value
 
 
 @dataclass(frozen=True)
@@ -266,12 +254,17 @@ def measure(time, clk, supply, vdd):
     if moved > SETTLED_PCT:
         return Figure(reason=f"the period moved by {moved:.3f} % within the last {WINDOW} periods, more than the "
                              f"{SETTLED_PCT:g} % of a settled oscillator")
-    inside = (time > edges[0]) & (time < edges[-1])
-    times = numpy.r_[edges[0], time[inside], edges[-1]]
+    span = edges[-1] - edges[0]
+    return Figure(freq_mhz=float(WINDOW / span * 1e-6), idd_ua=mean_current_ua(time, supply, edges[0], edges[-1]))
+
+
+def mean_current_ua(time, supply, start, end):
+    """Magnitude of the mean supply current from START to END in uA, by the trapezoid rule."""
+    inside = (time > start) & (time < end)
+    times = numpy.r_[start, time[inside], end]
     currents = numpy.interp(times, time, supply)
     charge = numpy.sum((currents[1:] + currents[:-1]) / 2 * numpy.diff(times))
-    span = edges[-1] - edges[0]
-    return Figure(freq_mhz=float(WINDOW / span * 1e-6), idd_ua=float(abs(charge) / span * 1e6))
+    return float(abs(charge) / (end - start) * 1e6)
 
 
 def transient(text, folder, vdd, kit_name):
@@ -371,7 +364,7 @@ class Refiner:
     def point_at(self, sizes):
         point = copy.deepcopy(self.point)
         for knob in KNOBS:
-            put(point, knob.key, sizes[knob.name])
+            design._Point("the refined point", point).set(knob.key, sizes[knob.name])
         return point
 
     def simulate(self, points, conditions):
@@ -427,7 +420,8 @@ class Refiner:
         return found, samples
 
     def search(self):
-        vector0 = numpy.array([get(self.point, knob.key) for knob in KNOBS], dtype=float)
+        start = design._Point("the start point", self.point)
+        vector0 = numpy.array([start.number(knob.key) for knob in KNOBS], dtype=float)
 
         def residuals(vector):
             evaluation = self.evaluate([vector], "search")[0]
@@ -474,7 +468,7 @@ class Refiner:
             raise RefineError(f"{self.target.path}: [trim] bits is {self.target.trim_bits}, but osc_trim is drawn "
                               "with 5 bits")
         for knob in KNOBS:
-            value = get(self.point, knob.key)
+            value = design._Point("the start point", self.point).number(knob.key)
             if not knob.low < value < knob.high:
                 raise RefineError(f"{knob.key} is {value:g} um, outside the search's {knob.low:g} um to "
                                   f"{knob.high:g} um")

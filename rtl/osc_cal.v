@@ -26,6 +26,7 @@ module osc_cal #(
     localparam [COUNT_BITS-1:0] SHORT_GOAL = SHORT_TARGET[COUNT_BITS-1:0];
     localparam [COUNT_BITS-1:0] LONG_GOAL = LONG_TARGET[COUNT_BITS-1:0];
     localparam [TIMER_BITS-1:0] DRAIN_CYCLES = 2;
+    localparam [TIMER_BITS-1:0] LAST_CYCLE = 1;
 
     // reference domain
     reg [2:0] state;
@@ -58,6 +59,7 @@ module osc_cal #(
     wire [COUNT_BITS-1:0] goal = long_window ? LONG_GOAL : SHORT_GOAL;
     wire [COUNT_BITS-1:0] error = measured >= LONG_GOAL ? measured - LONG_GOAL : LONG_GOAL - measured;
     wire measured_below = measured < LONG_GOAL;
+    wire expired = timer <= LAST_CYCLE;
 
     // count rising edges inside the window as the rising edges see it
     always @(posedge clk or negedge rst_n) begin
@@ -137,6 +139,9 @@ module osc_cal #(
         end else begin
             enable_sync <= {enable_sync[0], en};
             ack_sync <= {ack_sync[0], ack};
+            // the waiting states leave when the timer reaches its last cycle
+            if (!expired)
+                timer <= timer - 1'b1;
             case (state)
                 IDLE: begin
                     phase <= SEARCH;
@@ -147,9 +152,7 @@ module osc_cal #(
                     state <= START;
                 end
                 START: begin
-                    if (timer > 1)
-                        timer <= timer - 1'b1;
-                    else begin
+                    if (expired) begin
                         trim <= 5'd16;
                         long_window <= 1'b0;
                         timer <= WAIT_STEP[TIMER_BITS-1:0];
@@ -157,27 +160,21 @@ module osc_cal #(
                     end
                 end
                 SETTLE: begin
-                    if (timer > 1)
-                        timer <= timer - 1'b1;
-                    else begin
+                    if (expired) begin
                         window <= 1'b1;
                         timer <= long_window ? LONG_CYCLES[TIMER_BITS-1:0] : SHORT_CYCLES[TIMER_BITS-1:0];
                         state <= OPEN;
                     end
                 end
                 OPEN: begin
-                    if (timer > 1)
-                        timer <= timer - 1'b1;
-                    else begin
+                    if (expired) begin
                         window <= 1'b0;
                         timer <= DRAIN_CYCLES;
                         state <= DRAIN;
                     end
                 end
                 DRAIN: begin
-                    if (timer > 1)
-                        timer <= timer - 1'b1;
-                    else begin
+                    if (expired) begin
                         request <= 1'b1;
                         state <= REQUEST;
                     end
