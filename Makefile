@@ -4,7 +4,7 @@ PYTHON ?= python3
 TOOL = $(PYTHON) -m readyramp.cli
 CONFIG = signoff/osc32m.toml
 
-.PHONY: all install netlist netlist-check layout rules signoff test benches trip core tables extracted latch compare check lock clean size designs refine lint
+.PHONY: all install netlist netlist-check layout rules signoff test benches trip core tables extracted latch compare check lock clean size designs refine lint cal-model cal cal-check
 
 all: netlist layout rules signoff
 
@@ -91,7 +91,34 @@ compare: tables extracted
 lint:
 	verilator --lint-only -Wall rtl/osc_cal.v
 
-check: netlist-check lint layout rules test benches compare designs
+# Verilator model of the calibration state machine for d_cosim in the cal bench.
+# vlnggen builds in the current folder, so it runs inside build/cal.
+cal-model: build/cal/osc_cal.so
+
+build/cal/osc_cal.so: rtl/osc_cal.v
+	rm -rf build/cal && mkdir -p build/cal
+	cd build/cal && ngspice -b vlnggen ../../rtl/osc_cal.v > vlnggen.txt 2>&1 < /dev/null; \
+		status=$$?; test $$status -eq 0 -a -f osc_cal.so || { cat vlnggen.txt; exit 1; }
+
+# cal bench at the five corners, about 25 core-minutes a run
+cal: cal-model layout
+	mkdir -p runs/raw
+	signoff sim signoff/characterise.toml cal --corner tt,slow_hot,fast_cold,sf_cap_wcs,fs_cap_bcs --samples 0 \
+		--out build/signoff/osc32m.sim.cal > runs/raw/cal.txt; status=$$?; cat runs/raw/cal.txt; exit $$status
+
+# osc bench on the cells that the cal bench simulates, at code 16 for the start-up and at the
+# calibrated code CODE and both neighbours
+cal-check: layout
+	@test -n "$(CODE)" || { echo "give the calibrated code: make cal-check CODE=N"; exit 1; }
+	mkdir -p build/cal runs/raw
+	sed -n '/^xref /,/^xlatch /p' benches/cal.sp > build/cal/cells.inc
+	sed -e '/^xdut /{r build/cal/cells.inc' -e 'd}' -e 's/^\.tran /.option klu\n.tran /' benches/osc.sp > build/cal/osc_cells.sp
+	printf 'include = "signoff/osc32m.toml"\n\n[[bench]]\nname = "osc_cells"\ndeck = "build/cal/osc_cells.sp"\nminutes = 60\n' \
+		> build/cal/check.toml
+	signoff sim build/cal/check.toml osc_cells --corner tt --samples 0 --at code=16,$$(($(CODE) - 1)),$(CODE),$$(($(CODE) + 1)) \
+		--out build/signoff/osc32m.sim.cal_check > runs/raw/cal_check.txt; status=$$?; cat runs/raw/cal_check.txt; exit $$status
+
+check: netlist-check lint cal-model layout rules test benches compare designs
 	signoff run $(CONFIG)
 
 # copy the locked specification while developing; CI uses the committed copy

@@ -111,9 +111,12 @@ First review
        same side. It counts both CLK edges in the CLK domain and hands the sum to the
        reference domain with a request and acknowledge. The Icarus case with f(16) = +1.9 %
        and f(15) = +0.65 % chooses 14, the code nearest the target, and every case runs with a
-       reference of 8 MHz, 1 MHz or 32.768 kHz (``tests/test_osc_cal.py``). The cal bench on
-       the oscillator is not built yet (``osc32m:spec:cal``).
-     - shown in Icarus
+       reference of 8 MHz, 1 MHz or 32.768 kHz (``tests/test_osc_cal.py``). The cal bench runs
+       the same RTL through d_cosim on the extracted cells and calibrates to +0.120 % at tt and
+       −0.093 % at fast_cold, while slow_hot and sf_cap_wcs end at code 31 short of the target,
+       because the extracted oscillator runs about 10.6 % under the schematic (``runs/cal.md``,
+       ``osc32m:spec:cal``, ``miss:extracted_ramp``).
+     - shown in Icarus, open on the oscillator
    * - R8
      - The Illinois reference could not bracket the calibrated code.
      - The continuous-bias search is not built yet (``unbuilt:cal:illinois``).
@@ -123,8 +126,11 @@ First review
      - The extracted core costs 0.113 simulated microseconds per core-second at a
        0.05 ns step (``runs/core.md``), about a fifth of the plan's first probe, so the cal
        bench does not fit its budget at that step (``miss:core_cost``). Halving the step
-       moves the frequency by −0.010 %. Each whole run of ``make install check`` is timed
-       by ``.ci/run``.
+       moves the frequency by −0.010 %. The cal bench on the whole extracted oscillator runs
+       at 0.020 simulated microseconds per core-second with KLU at a 0.1 ns step, 23 to 29
+       core-minutes a run, so its 35 runs are started from ``signoff/characterise.toml`` and not
+       in every sign-off run (``runs/cal.md``, ``miss:cal_cost``). Each whole run of
+       ``make install check`` is timed by ``.ci/run``.
      - open
    * - R10
      - Start-up from EN could hold both latch inputs.
@@ -166,8 +172,10 @@ arithmetic and two small models, without simulation. Each is open until its part
      - Icarus cases at a decision edge: f(20) = −0.03 % and f(21) = +1.17 %, with the long
        count of each code moved by one edge either way by a half-period slip of the tabled
        oscillator, all four combinations choosing 20 (``tests/test_osc_cal.py``). The cal
-       bench at every corner is not built yet (``osc32m:spec:cal``).
-     - shown in Icarus
+       bench measures the chosen code on long windows at every corner on the extracted cells
+       (``runs/cal.md``), and misses at slow_hot and sf_cap_wcs for the trim range, not for the
+       decision (``osc32m:spec:cal``).
+     - shown in Icarus, open on the oscillator
    * - R13
      - A window synchronised on one CLK edge spans whole periods, so a count of both edges is
        always even and can be two edges off, 1.14 % at 336 edges.
@@ -198,9 +206,10 @@ arithmetic and two small models, without simulation. Each is open until its part
        needed 97 to 160 core-minutes against 60.
      - medium, CI runs past its time
      - ``.ci/run`` timed on 2 cores in every issue that adds a bench. Measured so far: 0.113
-       simulated us per core-second on the extracted core (``runs/core.md``) and 0.044 for the
-       trim bench on the whole schematic (``runs/coverage.md``), both below the 0.1 of the
-       budget (``miss:core_cost``).
+       simulated us per core-second on the extracted core (``runs/core.md``), 0.044 for the
+       trim bench on the whole schematic (``runs/coverage.md``) and 0.020 for the cal bench on
+       the whole extracted oscillator with KLU (``runs/cal.md``), all below the 0.1 of the
+       budget (``miss:core_cost``, ``miss:cal_cost``).
      - open
    * - R16
      - Three budget rows left out runs that the plan requires: the DRC run again for

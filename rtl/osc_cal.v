@@ -20,12 +20,11 @@ module osc_cal #(
     output reg [COUNT_BITS-1:0] count
 );
 
-    localparam [2:0] IDLE = 3'd0, START = 3'd1, SETTLE = 3'd2, OPEN = 3'd3, DRAIN = 3'd4, REQUEST = 3'd5,
-                     RELEASE = 3'd6, FINISHED = 3'd7;
+    localparam [2:0] IDLE = 3'd0, START = 3'd1, SETTLE = 3'd2, OPEN = 3'd3, REQUEST = 3'd4, DECIDE = 3'd5,
+                     FINISHED = 3'd6;
     localparam [1:0] SEARCH = 2'd0, CHOSEN = 2'd1, NEIGHBOUR = 2'd2, FURTHER = 2'd3;
     localparam [COUNT_BITS-1:0] SHORT_GOAL = SHORT_TARGET[COUNT_BITS-1:0];
     localparam [COUNT_BITS-1:0] LONG_GOAL = LONG_TARGET[COUNT_BITS-1:0];
-    localparam [TIMER_BITS-1:0] DRAIN_CYCLES = 2;
     localparam [TIMER_BITS-1:0] LAST_CYCLE = 1;
 
     // reference domain
@@ -151,30 +150,28 @@ module osc_cal #(
                     timer <= WAIT_START[TIMER_BITS-1:0];
                     state <= START;
                 end
+                // the start-up wait covers the settling of code 16, so the first window opens at once
                 START: begin
                     if (expired) begin
                         trim <= 5'd16;
                         long_window <= 1'b0;
-                        timer <= WAIT_STEP[TIMER_BITS-1:0];
-                        state <= SETTLE;
+                        window <= 1'b1;
+                        timer <= SHORT_CYCLES[TIMER_BITS-1:0];
+                        state <= OPEN;
                     end
                 end
+                // the window also waits for the last count's acknowledge to fall
                 SETTLE: begin
-                    if (expired) begin
+                    if (expired && !ack_sync[1]) begin
                         window <= 1'b1;
                         timer <= long_window ? LONG_CYCLES[TIMER_BITS-1:0] : SHORT_CYCLES[TIMER_BITS-1:0];
                         state <= OPEN;
                     end
                 end
+                // the CLK domain hands the sum over only once both gates have closed
                 OPEN: begin
                     if (expired) begin
                         window <= 1'b0;
-                        timer <= DRAIN_CYCLES;
-                        state <= DRAIN;
-                    end
-                end
-                DRAIN: begin
-                    if (expired) begin
                         request <= 1'b1;
                         state <= REQUEST;
                     end
@@ -183,55 +180,53 @@ module osc_cal #(
                     if (ack_sync[1]) begin
                         measured <= hold;
                         request <= 1'b0;
-                        state <= RELEASE;
+                        state <= DECIDE;
                     end
                 end
-                RELEASE: begin
-                    if (!ack_sync[1]) begin
-                        timer <= WAIT_STEP[TIMER_BITS-1:0];
-                        state <= SETTLE;
-                        case (phase)
-                            SEARCH: begin
-                                // a count at or under the target means the frequency is low, so the bit stays
-                                if (measured <= goal)
-                                    kept <= trim;
-                                if (bit_index == 3'd0) begin
-                                    trim <= measured <= goal ? trim : kept;
-                                    long_window <= 1'b1;
-                                    phase <= CHOSEN;
-                                end else begin
-                                    trim <= (measured <= goal ? trim : kept) | (5'd1 << (bit_index - 1'b1));
-                                    bit_index <= bit_index - 1'b1;
-                                end
+                DECIDE: begin
+                    timer <= WAIT_STEP[TIMER_BITS-1:0];
+                    state <= SETTLE;
+                    case (phase)
+                        SEARCH: begin
+                            // a count at or under the target means the frequency is low, so the bit stays
+                            if (measured <= goal)
+                                kept <= trim;
+                            if (bit_index == 3'd0) begin
+                                trim <= measured <= goal ? trim : kept;
+                                long_window <= 1'b1;
+                                phase <= CHOSEN;
+                            end else begin
+                                trim <= (measured <= goal ? trim : kept) | (5'd1 << (bit_index - 1'b1));
+                                bit_index <= bit_index - 1'b1;
                             end
-                            CHOSEN: begin
+                        end
+                        CHOSEN: begin
+                            best_code <= trim;
+                            best_count <= measured;
+                            best_error <= error;
+                            below <= measured_below;
+                            if (error == 0 || (measured_below && trim == 5'd31) || (!measured_below && trim == 5'd0))
+                                state <= FINISHED;
+                            else begin
+                                trim <= measured_below ? trim + 1'b1 : trim - 1'b1;
+                                phase <= NEIGHBOUR;
+                            end
+                        end
+                        NEIGHBOUR, FURTHER: begin
+                            if (error < best_error) begin
                                 best_code <= trim;
                                 best_count <= measured;
                                 best_error <= error;
-                                below <= measured_below;
-                                if (error == 0 || (measured_below && trim == 5'd31) || (!measured_below && trim == 5'd0))
-                                    state <= FINISHED;
-                                else begin
-                                    trim <= measured_below ? trim + 1'b1 : trim - 1'b1;
-                                    phase <= NEIGHBOUR;
-                                end
                             end
-                            NEIGHBOUR, FURTHER: begin
-                                if (error < best_error) begin
-                                    best_code <= trim;
-                                    best_count <= measured;
-                                    best_error <= error;
-                                end
-                                // one code further only while the count stays on the same side of the target
-                                if (phase == NEIGHBOUR && measured != LONG_GOAL && measured_below == below
-                                        && !(below && trim == 5'd31) && !(!below && trim == 5'd0)) begin
-                                    trim <= below ? trim + 1'b1 : trim - 1'b1;
-                                    phase <= FURTHER;
-                                end else
-                                    state <= FINISHED;
-                            end
-                        endcase
-                    end
+                            // one code further only while the count stays on the same side of the target
+                            if (phase == NEIGHBOUR && measured != LONG_GOAL && measured_below == below
+                                    && !(below && trim == 5'd31) && !(!below && trim == 5'd0)) begin
+                                trim <= below ? trim + 1'b1 : trim - 1'b1;
+                                phase <= FURTHER;
+                            end else
+                                state <= FINISHED;
+                        end
+                    endcase
                 end
                 FINISHED: begin
                     trim <= best_code;

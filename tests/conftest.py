@@ -18,9 +18,10 @@ def cases():
 
 
 def run_on_stubs(bench, cells, run_dir, figures):
-    """Run benches/BENCH.sp at 1.2 V with CELLS as cells.spice, as signoff puts the cells ahead of the deck."""
+    """Run benches/BENCH.sp at 1.2 V with CELLS as cells.spice, as signoff puts the cells ahead of the deck
+    and $ROOT in its place."""
     from readyramp import spice
 
-    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
     deck = f"{title}\n.param vdd=1.2\n.include cells.spice\n{body}"
     return spice.run(deck, run_dir, figures=figures, files={"cells.spice": cells}).values

@@ -9,8 +9,8 @@ Today the tool sizes a design point from a target specification with its model o
 oscillator and refines it against ngspice, writes the netlists of osc32m's five cells from the
 design point, draws four of the cells and signs them off in DRC, LVS and extraction, and runs the
 benches of the whole oscillator on the schematic, and its calibration state machine passes its
-Icarus testbenches. The layout of the top cell and the calibration bench on the oscillator are
-not built yet, and several rows of the specification are not met, so the main
+Icarus testbenches and calibrates the extracted cells through d_cosim. The layout of the top cell
+is not built yet, and several rows of the specification are not met, so the main
 job ends with `SIGNOFF OPEN`. signoff/pending lists every row and part that
 is not met or not built, with its figure. Only a run whose last line is `SIGNOFF PASS` is
 signed off.
@@ -251,10 +251,12 @@ yet, so its benches run on the schematic.
 | mirror | DC currents of osc_ref and osc_trim at every code, with copies of the comparator's sources and NM0 | `signoff sim signoff/characterise.toml mirror` |
 | gate_drain | NM0's gate capacitances in osc_cmc at its trip, against the tables' gate-drain coupling | `signoff sim signoff/characterise.toml gate_drain` |
 | model | The model against ngspice on osc32m, osc32m_lp and osc32m_hc: frequency and supply current at code 16, and the trim mirror's 1 % knee at code 31 | every sign-off run (rows model_freq, model_idd, model_headroom) |
+| cal | osc_cal through d_cosim on the extracted cells from EN: chosen code, its frequency error, final count, start-up and calibration time | `signoff sim signoff/characterise.toml cal` (rows cal and cal_mc) |
 
-The trim bench takes about 14 core-minutes a corner, so it is declared in
-signoff/characterise.toml, which includes the sign-off configuration, rather than in every
-sign-off run. Its rows stay on the pending list until it fits.
+The trim bench takes about 14 core-minutes a corner and the cal bench 23 to 29 core-minutes a
+run, so both are declared in signoff/characterise.toml, which includes the sign-off
+configuration, rather than in every sign-off run. Their rows stay on the pending list until
+they fit. The cal bench needs the Verilator model that `make cal-model` builds.
 
 ## Calibration
 
@@ -265,13 +267,16 @@ target, because a higher code gives a higher frequency. The code found is then m
 window, with its neighbour on the side of the target, and with one code further only while that
 neighbour's count stays on the same side. The code whose count lies nearest the target is kept,
 clamped to 0 and 31. Every code step is followed by WAIT_STEP reference cycles for the trim to
-settle. EN low stops the search and clears DONE, and EN high starts a whole calibration again.
+settle, and the first window opens as soon as WAIT_START has passed, because the code is already
+16. EN low stops the search and clears DONE, and EN high starts a whole calibration again.
 
 Both edges of CLK are counted in the CLK domain, by a counter on the rising edges gated by the
 window synchronised on rising edges and a counter on the falling edges gated by the window
 synchronised on falling edges, so the count can be odd, as a count of both edges in one window
 synchronised on one edge could not (design review R13). The sum
-is handed to the reference domain with a request and acknowledge once both gates have closed.
+is handed to the reference domain with a request and acknowledge once both gates have closed. The
+next code is set as soon as the count arrives, and the next window waits for the acknowledge to
+fall as well as for WAIT_STEP.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -294,11 +299,14 @@ is handed to the reference domain with a request and acknowledge once both gates
 A target count is 2·f·W/f_ref for a window of W reference cycles, so it must come out as a whole
 number for the reference that you use. The long window's 400 edges keep the counting error at
 0.25 %, which with half of a 1.2 % step and 0.1 % for the simulator stays under 0.95 %. With the
-defaults DONE rises 37 us after EN when two codes are measured on long windows (29 us for one,
-about 45 us for three), against the plan's 22 us, so the cal bench will choose shorter waits or a
-faster reference. WAIT_STEP of 1 us follows the trim testbench, where every code held 1 us passed its
-settle check of 0.1 % (runs/coverage.md); Ibias1 settles to 0.1 % 143 ns after the MSB step at
-the slowest corner (runs/trim_mirror.md).
+defaults DONE rises 32.6 us after EN when two codes are measured on long windows, 24.8 us for one
+and about 40 us for three (the cal bench on behavioural cells, tests/test_cal_bench.py), against
+the plan's 22 us. WAIT_STEP of 1 us follows the trim testbench, where every code held 1 us passed
+its settle check of 0.1 % (runs/coverage.md). After the step from code 15 to 16 on the extracted
+cells at tt the period is within 0.11 % after 106 ns and within 0.02 % after 350 ns, so 3 cycles
+would do at tt, but the Icarus case of design review R7 then chose code 15 (+0.65 %) over 14
+(−0.56 %) on long counts of 402 and 398, which the tests refuse, so WAIT_STEP stays at 8
+(runs/cal.md).
 
 `make lint` runs `verilator --lint-only -Wall` on it, and tests/test_osc_cal.py runs the Icarus
 testbench tests/osc_cal_tb.v against an oscillator that runs at a tabled frequency for each code.
