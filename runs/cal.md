@@ -67,7 +67,7 @@ of the whole oscillator still run on the schematic.
 ## Mismatch samples
 
 Row cal_mc asks for 30 fixed-seed mismatch samples at tt, about 13 core-hours at this cost, and
-only the first samples have been run, with
+only the first five samples have been run, with
 `signoff sim signoff/characterise.toml cal --corner tt --samples 5 -j 4`.
 
 | Sample | code | error_pct | count | cal_us | ngspice_cpu_s |
@@ -75,9 +75,13 @@ only the first samples have been run, with
 | 1 | 26 | +0.119 | 400 | 24.83 | 1362 |
 | 2 | 28 | −0.192 | 399 | 32.58 | 1719 |
 | 3 | 25 | +0.205 | 401 | 32.58 | 1730 |
+| 4 | 31 | −0.950 | 397 | 24.83 | 1250 |
+| 5 | 26 | +0.209 | 401 | 32.58 | 1618 |
 
-The same command's nominal run repeated the tt figures of the table above to the last digit.
-The row stays on the pending list until all 30 samples have run (`osc32m:spec:cal_mc`).
+All five are within ±1 %, but sample 4 needs code 31 and ends 0.95 % slow, at the edge of the
+trim range, as the extracted cells' 10.6 % leaves the tt codes little room. The same command's
+nominal run repeated the tt figures of the table above to the last digit. The row stays on the
+pending list until all 30 samples have run (`osc32m:spec:cal_mc`).
 
 ## Check against the osc bench
 
@@ -109,12 +113,15 @@ chosen by comparing the final frequency at tt with a run at half the step.
 | 0.2 ns | 7 | code 28, +0.008 %, one long window | stopped, timestep too small at 4.63 us | no figure, the final halves 0.24 % apart | 769 s for 27.08 us |
 | 0.2 ns | 1 | code 28, +0.162 %, two long windows | stopped, timestep too small at 9.15 us | | 1258 s for 34.83 us |
 | 0.1 ns | 7 | code 28, +0.120 %, two long windows | code 15, −0.093 % | code 31, −2.585 % | 1749 s for 34.83 us |
+| 0.05 ns | 7 | code 28, +0.119 %, two long windows | | | 2962 s for 34.83 us |
 
 At 0.2 ns the frequency at code 28 moves by 0.11 % from the 0.1 ns run, and fast_cold stops at
-either trtol, so the bench keeps 0.1 ns. The 0.1 ns run lies within 0.004 % of the osc bench at
-its 0.05 ns step on the same cells. The cal bench's own run at 0.05 ns was stopped by the
-machine's memory limit after 43 minutes, because the bench then saved every node, and it is
-repeated with the bench's saved vectors cut to those it measures.
+either trtol, so the bench keeps 0.1 ns. The 0.1 ns run lies within 0.001 % of the run at half
+its step, with the same code and count, and within 0.004 % of the osc bench at its 0.05 ns step
+on the same cells. The first run at 0.05 ns was stopped by the machine's memory limit after
+43 minutes at 8.4 GB, because the bench then saved every node. It now saves only the vectors
+that it measures. Over the five mismatch samples below the 0.1 ns step ran to the end in every
+run, as it did at every corner.
 
 ## Cost
 
@@ -140,7 +147,9 @@ After the code step from 15 to 16 at tt the period was within 0.11 % of its fina
 Because of that cost the bench is declared in signoff/characterise.toml and does not run in
 `signoff run signoff/osc32m.toml`, so rows cal and cal_mc stay on the pending list
 (`miss:cal_cost`). tests/test_cal_bench.py, which runs the bench through d_cosim on
-behavioural cells, runs in every CI run.
+behavioural cells, runs in every CI run. `.ci/run` on a clean clone of commit af140cf, under
+`taskset -c 0,1` with an empty HOME, passed in 1917 s, 1915 s of it in `make install check`, with
+other simulations on the remaining six cores.
 
 ## Running it
 
