@@ -4,7 +4,7 @@ PYTHON ?= python3
 TOOL = $(PYTHON) -m readyramp.cli
 CONFIG = signoff/osc32m.toml
 
-.PHONY: all install netlist netlist-check layout rules signoff test benches trip core tables extracted latch compare check lock clean size designs refine lint cal-model cal cal-check
+.PHONY: all install netlist netlist-check layout rules signoff test benches trip core tables extracted latch compare check lock clean size designs refine illinois lint cal-model cal cal-check
 
 all: netlist layout rules signoff
 
@@ -70,6 +70,10 @@ size: tables
 refine: tables
 	$(TOOL) refine design/osc32m.json
 	$(TOOL) netlist
+
+# bias search at the five corners against the codes of make cal; each evaluation takes minutes
+illinois:
+	$(TOOL) illinois design/osc32m.json --cal build/signoff/osc32m.sim.cal
 
 designs:
 	for name in $(DESIGNS); do $(TOOL) netlist --design design/$$name.json --out build/designs/$$name || exit; done

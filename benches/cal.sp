@@ -103,7 +103,7 @@ let t_c = -1
 meas tran t_a when v(clk)=$&mid rise=1 td=$&t_from
 meas tran t_b when v(clk)=$&mid rise=17 td=$&t_from
 meas tran t_c when v(clk)=$&mid rise=33 td=$&t_from
-if t_a lt t_from or t_b le t_a or t_c le t_b
+if t_a lt 0 or t_b le t_a or t_c le t_b
   echo cal: 32 periods are not found after DONE
   let ok = 0
 else

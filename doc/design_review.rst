@@ -119,8 +119,16 @@ First review
      - shown in Icarus, open on the oscillator
    * - R8
      - The Illinois reference could not bracket the calibrated code.
-     - The continuous-bias search is not built yet (``unbuilt:cal:illinois``).
-     - open
+     - ``ready-ramp illinois`` solves x at every corner on the bias bench, whose copy of a trim
+       unit sits on the array's NG with its drain at S1, so that x follows the resistor corner.
+       The search is tested on known functions, one with its evaluations traced step by step in the test (``tests/test_search.py``),
+       and the corner runs set the calibrated code against the two codes that bracket x
+       (``runs/illinois_osc32m.md``). The code lies in the bracket at tt, fast_cold and
+       fs_cap_bcs. At sf_cap_wcs x is 33.71 and at slow_hot past 35, out of the trim range, as the
+       cal bench's misses there say (``miss:illinois_bracket``). At tt the osc bench on the same
+       cells puts 32 MHz at x = 27.86 by interpolation between codes 27 and 28, against 27.54
+       from the bias bench (``runs/cal.md``).
+     - shown on the extracted cells, open at the slow corners
    * - R9
      - The sign-off run could not end within CI's time.
      - The extracted core costs 0.113 simulated microseconds per core-second at a

@@ -118,6 +118,41 @@ def _refine(args):
         raise SystemExit(1)
 
 
+def _illinois(args):
+    import datetime
+    import shlex
+    from . import illinois
+    point = design.load(args.design)
+    corners = list(dict.fromkeys(name.strip() for name in args.corner.split(",") if name.strip()))
+    command = "ready-ramp illinois " + " ".join(shlex.quote(word) for word in args.words)
+    try:
+        if not corners:
+            raise illinois.IllinoisError("--corner names no corner")
+        if args.jobs < 1:
+            raise illinois.IllinoisError(f"--jobs must be at least 1, got {args.jobs}")
+        target = illinois.target_hz(point, args.design)
+        unit_l = illinois.unit_length(point)
+        codes = illinois.read_cal(args.cal, corners) if args.cal else dict.fromkeys(corners)
+    except illinois.IllinoisError as error:
+        print(f"ready-ramp: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
+    print(f"illinois: {len(corners)} corners on {min(args.jobs, len(corners))} workers, target "
+          f"{target * 1e-6:g} MHz, trim unit {unit_l}, cal codes "
+          + ", ".join(f"{corner} {'none' if code is None else code}" for corner, code in codes.items()), flush=True)
+
+    # search every corner, then report
+    runs = illinois.run_corners(corners, target, unit_l, args.work, args.config, args.jobs)
+    for run in runs.values():
+        print(f"illinois: {illinois.summary(run, codes[run.corner])}")
+    report = illinois.write_report(args.report, runs, codes, target, unit_l, command=command,
+                                   date=datetime.date.today().isoformat(), design_path=args.design, cal=args.cal,
+                                   work=args.work)
+    data = illinois.dump(f"{args.work}/illinois.json", runs, codes, target, unit_l)
+    print(f"wrote {report} and {data}")
+    if any(run.error for run in runs.values()):
+        raise SystemExit(1)
+
+
 def _characterise_latch(args):
     from . import latch
     try:
@@ -279,6 +314,24 @@ def main(argv=None):
     refine.add_argument("--work", help="folder of the run folders (default: build/refine/NAME)")
     refine.add_argument("--report", help="run report (default: runs/refine_NAME.md)")
     refine.set_defaults(run=_refine)
+
+    illinois = commands.add_parser(
+        "illinois", formatter_class=_Help, help="search the bias of each corner and check the cal bench's code",
+        description="Reads the design point's target frequency and trim unit, and runs the bias bench of --config "
+                    "through 'signoff sim' at each corner, first in an Illinois search and then in a bisection for "
+                    "the x LSB currents that give the target within 0.1 %. It checks the code that the cal bench "
+                    "chose in --cal against the two codes either side of x, writes the run report and every point "
+                    "as JSON in --work, and prints a line for each corner.")
+    illinois.add_argument("design", nargs="?", default="design/osc32m.json", help="design point")
+    illinois.add_argument("--corner", default="tt,slow_hot,fast_cold,sf_cap_wcs,fs_cap_bcs",
+                          help="corners, with commas between them")
+    illinois.add_argument("--jobs", type=int, default=5, help="corners searched side by side")
+    illinois.add_argument("--cal", help="output folder of 'signoff sim' for the cal bench "
+                                        "(default: none, so no corner has a cal code)")
+    illinois.add_argument("--config", default="signoff/characterise.toml", help="signoff configuration of the bench")
+    illinois.add_argument("--work", default="build/illinois", help="folder of the run folders and the JSON")
+    illinois.add_argument("--report", default="runs/illinois_osc32m.md", help="run report")
+    illinois.set_defaults(run=_illinois)
 
     characterise_latch = commands.add_parser(
         "characterise-latch", formatter_class=_Help, help="write the toggle delays and charge of osc_latch per corner",

@@ -110,9 +110,11 @@ which compares the committed netlists with the design point, lints the calibrati
 machine, draws the layouts, checks the trim array, and runs pytest, the trip and core benches with their report checks (`make
 benches`), the device tables and the model check (`make compare`) and then the whole
 `signoff run signoff/osc32m.toml` on what it has just built. It fails when any of them fails,
-and took 31 minutes on 2 cores (1831 s for `make install check` under `taskset -c 0,1` at
-commit 32222cd, the refined design, with the machine's other six cores mostly idle); the
-sign-off run's spec check took 1233 s of it. At commit 26bccec, which added the model bench, the
+and took 32 minutes on 2 cores (1915 s for `make install check` under `taskset -c 0,1` at
+commit af140cf, which added the cal bench and its tests, with simulations running on the
+machine's other six cores). At commit 32222cd it took 1831 s, and the sign-off run's spec check
+1233 s of it. The cal bench itself runs from signoff/characterise.toml, because its 35 runs
+would add about 15 core-hours (runs/cal.md). At commit 26bccec, which added the model bench, the
 whole `.ci/run` took 1779 s. At commit a98f0b0, with other simulations running
 on the other six cores, it took 2330 s. `.ci/run` installs the system packages first and then runs the same
 command.
@@ -252,6 +254,7 @@ yet, so its benches run on the schematic.
 | gate_drain | NM0's gate capacitances in osc_cmc at its trip, against the tables' gate-drain coupling | `signoff sim signoff/characterise.toml gate_drain` |
 | model | The model against ngspice on osc32m, osc32m_lp and osc32m_hc: frequency and supply current at code 16, and the trim mirror's 1 % knee at code 31 | every sign-off run (rows model_freq, model_idd, model_headroom) |
 | cal | osc_cal through d_cosim on the extracted cells from EN: chosen code, its frequency error, final count, start-up and calibration time | `signoff sim signoff/characterise.toml cal` (rows cal and cal_mc) |
+| bias | osc32m with every trim bit off and x LSB currents added, for the Illinois search | `ready-ramp illinois` |
 
 The trim bench takes about 14 core-minutes a corner and the cal bench 23 to 29 core-minutes a
 run, so both are declared in signoff/characterise.toml, which includes the sign-off
@@ -318,6 +321,31 @@ code against the code whose tabled frequency lies nearest the target, and one ca
 every count is even. The sign-off run plants the fault cal_wrong_sense, which keeps a search bit
 when the count lies above the target, and the same tests must fail.
 
+### Continuous-bias reference
+
+`ready-ramp illinois` finds, at each corner, the bias x in units of I_lsb at which osc32m runs at
+exactly 32 MHz, as the reference that the calibrated code is judged against (design review R8).
+The bias bench `benches/bias.sp` holds every trim bit off and draws x times the current of a copy
+of one trim unit out of VB1. The copy sits on the array's own NG with its drain held at S1, so x
+follows the reference's resistor corner as the array does. x is solved by the modified
+false-position (Illinois) method of *Process and Temperature Compensation of CMOS Ring
+Oscillators* (Section 3.1, Algorithm 3.1) in readyramp/search.py. The search starts from the
+bracket 0 to 31 and widens it by 4 within −4 to 35. A point that does not oscillate counts as
+0 Hz, a bias too low, except above the highest point that oscillates, where the high end steps
+back. An x outside 0 to 31 is reported as out of trim range, and a root beyond −4 or 35 as out of
+bounds. The search stops at 0.1 % in frequency or after 12 evaluations, and a bisection on the same
+bench to the same tolerance, after at most 20, gives the cost to compare with. The calibrated code
+must be one of the two codes that bracket x.
+
+    make cal
+    make illinois
+
+`make illinois` reads the codes of `make cal` from build/signoff/osc32m.sim.cal, runs each
+evaluation with `signoff sim signoff/characterise.toml bias` in its own folder under
+build/illinois, and writes runs/illinois_osc32m.md. tests/test_search.py and
+tests/test_illinois.py test the search and the command without ngspice. The corner runs take
+about 2.5 core-minutes an evaluation and do not run in CI.
+
 ## Figures so far
 
 The comparator cells are measured on their extracted netlists with bench bias currents, and
@@ -362,6 +390,11 @@ and `make benches` repeats the tt runs of the comparator. Areas are bounding box
 | Coverage with three sigma of that spread taken off | f(31) at slow_hot 0.11 % above 31.68 MHz; f(0) at fast_cold 0.19 % below 32.32 MHz | runs/coverage.md |
 | Drift on the schematic | 0.58 % to 1.21 % over the corners, against 3 % | runs/drift.md |
 | Trim unit, 0.5 um by 30.78 um | MSB step spread 0.097 LSB at fast_cold, the worst corner, against 0.1 LSB | runs/trim_unit.md |
+| osc32m on its extracted cells at tt, code 16 | 28.84 MHz, 10.6 % under the schematic | `make cal-check CODE=28`, runs/cal.md |
+| Calibration on the extracted cells, cal bench | +0.120 % at tt, −0.093 % at fast_cold, −0.000 % at fs_cap_bcs; code 31 and −2.59 % at sf_cap_wcs, −8.57 % at slow_hot, a miss | runs/cal.md |
+| Calibration over the first 5 of 30 mismatch samples at tt | −0.950 % to +0.209 % | runs/cal.md |
+| Cal bench cost at a 0.1 ns step with KLU | 22 to 29 core-minutes a run | runs/cal.md |
+| Continuous-bias x at 32 MHz | 27.54 at tt, 14.93 at fast_cold, 20.67 at fs_cap_bcs, 33.71 at sf_cap_wcs, past 35 at slow_hot; 3 or 4 Illinois evaluations against 7 to 10 for bisection | runs/illinois_osc32m.md |
 
 The core bench feeds the extracted halves and latch from bench currents, not from osc_trim,
 so its frequency is not the oscillator's. The core bench's figures are of the refined cells;

@@ -57,7 +57,7 @@ ends at code 31 with the count below the target (row cal, `osc32m:spec:cal`).
 The cause is the extracted oscillator. At tt and code 16 the osc bench on the extracted cells
 runs at 28.84 MHz, against 32.27 MHz on the schematic (runs/coverage.md), 10.6 % slower, so tt
 already needs code 28. A split of the cells between extracted and schematic netlists (a probe
-run by hand with ngspice on copies of the same cell netlists) put about 8 % of it on RAMP, where
+run with ngspice directly, outside signoff, on copies of the same cell netlists) put about 8 % of it on RAMP, where
 the extracted osc_cmc carries about 15 fF of wiring beside the 172 fF that the refine step gave the
 ramp capacitor on the schematic, and about 1.7 % on the extracted osc_latch. osc_ref and osc_trim
 deliver their schematic currents within 0.15 % (`miss:extracted_ramp`). The ramp capacitor must
@@ -99,6 +99,18 @@ The frequency at the chosen code agrees within 0.004 % and the start-up within 1
 the code whose osc frequency lies nearest 32 MHz. At fs_cap_bcs the osc bench gives 31.997 MHz
 (−0.009 %) at code 21, where the cal bench gives −0.000 %. The count of 401 at tt is 400·1.0012
 rounded, and 366 at slow_hot is 400·(1 − 0.0857) = 365.7.
+
+## Continuous-bias reference
+
+`ready-ramp illinois` (runs/illinois_osc32m.md) solved the bias x at which the oscillator with
+every trim bit off runs at 32 MHz, with the cal runs of the corner table above as its codes. The
+calibrated code lies in the bracket of x at tt (x = 27.54), fast_cold (14.93) and fs_cap_bcs
+(20.67). At sf_cap_wcs x is 33.71 and at slow_hot it lies past the search's bound of 35, where the
+oscillator runs at 30.32 MHz, so no code reaches 32 MHz there. At tt the osc bench places 32 MHz
+at 27 + (32 − 31.774)/(32.037 − 31.774) = 27.86 by linear interpolation between codes 27 and 28,
+0.32 LSB above the bias bench. The bias bench draws x copies of one unit's current out of VB1
+rather than through the cascode. Its copy carries 46.0 nA on the extracted cells at tt, against
+45.57 nA a code of the array in a run of the mirror testbench on the same cells that was not kept.
 
 ## Simulator setting
 
