@@ -64,24 +64,49 @@ deliver their schematic currents within 0.15 % (`miss:extracted_ramp`). The ramp
 be placed again against the extracted cells, and until the top cell is drawn the sign-off benches
 of the whole oscillator still run on the schematic.
 
+## Slow and cold at low supply
+
+The calibration also fails at ss with the resistors at wcs, −40 °C and 1.08 V, the crossing
+ss_wcs_cold_low of signoff/characterise.toml, which the five corners of row cal leave out. Run
+on 2026-12-26 with `signoff sim signoff/characterise.toml cal --corner ss_wcs_cold_low
+--samples 0` on commit dbce67e, at the bench's 0.1 ns step, beside seven other runs.
+
+| Corner | code | error_pct | count | startup_us | cal_us | sim_us | ngspice_cpu_s |
+|---|---|---|---|---|---|---|---|
+| ss_wcs_cold_low | 31 | −6.007 | 376 | 1.126 | 24.83 | 27.08 | 2080 |
+
+The search ends at code 31 with the count below the target, as at slow_hot, and code 31 stays
+6.0 % under 32 MHz. The count of 376 is 400·(1 − 0.0601) = 375.96.
+
 ## Mismatch samples
 
-Row cal_mc asks for 30 fixed-seed mismatch samples at tt, about 13 core-hours at this cost, and
-only the first five samples have been run, with
-`signoff sim signoff/characterise.toml cal --corner tt --samples 5 -j 4`.
+Row cal_mc asks for 30 fixed-seed mismatch samples at tt. The first eight come from
+`signoff sim signoff/characterise.toml cal --corner tt --samples 30 -j 7`, started on 2026-12-26
+on commit dbce67e with seven runs at a time on the machine. Samples 9 to 30 of that run had not
+ended when this table was written.
 
 | Sample | code | error_pct | count | cal_us | ngspice_cpu_s |
 |---|---|---|---|---|---|
-| 1 | 26 | +0.119 | 400 | 24.83 | 1362 |
-| 2 | 28 | −0.192 | 399 | 32.58 | 1719 |
-| 3 | 25 | +0.205 | 401 | 32.58 | 1730 |
-| 4 | 31 | −0.950 | 397 | 24.83 | 1250 |
-| 5 | 26 | +0.209 | 401 | 32.58 | 1618 |
+| 1 | 26 | +0.120 | 400 | 24.83 | 2249 |
+| 2 | 28 | −0.192 | 399 | 32.58 | 2791 |
+| 3 | 25 | +0.205 | 401 | 32.58 | 2882 |
+| 4 | 31 | −0.950 | 397 | 24.83 | 2193 |
+| 5 | 26 | +0.211 | 401 | 32.58 | 2785 |
+| 6 | 30 | +0.027 | 400 | 24.83 | 2140 |
+| 7 | 27 | −0.000 | 400 | 24.83 | 2095 |
+| 8 | 31 | −1.601 | 394 | 24.83 | 2146 |
 
-All five are within ±1 %, but sample 4 needs code 31 and ends 0.95 % slow, at the edge of the
-trim range, as the extracted cells' 10.6 % leaves the tt codes little room. The same command's
-nominal run repeated the tt figures of the table above to the last digit. The row stays on the
-pending list until all 30 samples have run (`osc32m:spec:cal_mc`).
+Sample 8 fails row cal_mc: the search ends at code 31 with the count below the target, and
+code 31 runs 1.60 % under 32 MHz, so no code brings it within ±1 %. Sample 4 also needs code 31
+and ends 0.95 % slow. The extracted cells' 10.6 % leaves the tt codes little room at the top of
+the trim range (`miss:extracted_ramp`).
+
+An earlier run of the first five samples with `--samples 5 -j 4`, on the working tree that was
+committed as af140cf, chose the same codes and counts, with error_pct within 0.004 % of the
+table (+0.119 % and +0.209 % for samples 1 and 5). Its nominal run gave the figures of the
+corner table above, and the nominal run of the command above gave code 28, count 401 and
++0.124 % at tt. The ngspice CPU times above are longer than that run's 1250 s to 1730 s,
+because eight runs shared the machine.
 
 ## Check against the osc bench
 
@@ -174,9 +199,9 @@ other simulations on the remaining six cores.
 
 | Item | Value |
 |---|---|
-| Date | 2026-12-25 |
+| Date | 2026-12-25, and 2026-12-26 for the crossing and the mismatch samples |
 | Sign-off tool | signoff, `signoff sim` |
 | Simulator | ngspice-45 with KLU, one thread a run; Verilator 5.046 through vlnggen |
 | Models | ihp-sg13g2 from $PDK_ROOT, each corner's sections as signoff selects them |
-| Netlists | osc_ref, osc_trim, osc_cmc and osc_latch extracted by signoff (Magic, parasitics "rc") from the layout that `python3 -m readyramp.cli layout` drew from the working tree of the commit after c669f83 |
-| Raw output | run folders under /tmp, which are not kept |
+| Netlists | osc_ref, osc_trim, osc_cmc and osc_latch extracted by signoff (Magic, parasitics "rc") from the layout that `python3 -m readyramp.cli layout` drew from the working tree of the commit after c669f83, and from commit dbce67e on 2026-12-26, whose cells are the same |
+| Raw output | run folders under /tmp and, on 2026-12-26, under build/signoff, which are not kept |
