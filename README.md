@@ -92,6 +92,10 @@ diffusion around them. A missing or unreadable layout fails. The sign-off run pl
 in this array: the ring left out and the dummies left out (caught by the array check), two gate
 contacts 0.14 um apart (caught by DRC) and the LSB unit's drain wire cut (caught by LVS).
 
+The project writes no design-rule check of its own, because signoff runs the kit's whole DRC
+deck. The array check is structural only: the ring and the dummies serve the array's matching,
+and no rule of the deck asks for them.
+
 ## Running it
 
 On a fresh machine with the tools of the chip image (ngspice, Magic, Netgen, KLayout,
