@@ -399,7 +399,7 @@ and `make benches` repeats the tt runs of the comparator. Areas are bounding box
 | Trim unit, 0.5 um by 30.78 um | MSB step spread 0.097 LSB at fast_cold, the worst corner, against 0.1 LSB | runs/trim_unit.md |
 | osc32m on its extracted cells at tt, code 16 | 28.84 MHz, 10.6 % under the schematic | `make cal-check CODE=28`, runs/cal.md |
 | Calibration on the extracted cells, cal bench | +0.120 % at tt, −0.093 % at fast_cold, −0.000 % at fs_cap_bcs; code 31 and −2.59 % at sf_cap_wcs, −8.57 % at slow_hot, a miss, and failing also at ss, res wcs, −40 °C and 1.08 V, where code 31 stays more than 1 % under 32 MHz (−6.01 %) | runs/cal.md |
-| Calibration over the first 8 of 30 mismatch samples at tt | −0.950 % to +0.211 % in samples 1 to 7; sample 8 fails at code 31, −1.60 % | runs/cal.md |
+| Calibration over the 30 mismatch samples at tt | −0.950 % to +0.445 % in 29 samples; sample 8 fails at code 31, −1.60 % | runs/cal.md |
 | Cal bench cost at a 0.1 ns step with KLU | 22 to 29 core-minutes a run | runs/cal.md |
 | Continuous-bias x at 32 MHz | 27.54 at tt, 14.93 at fast_cold, 20.67 at fs_cap_bcs, 33.71 at sf_cap_wcs, past 35 at slow_hot; 3 or 4 Illinois evaluations against 7 to 10 for bisection | runs/illinois_osc32m.md |
 

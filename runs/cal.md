@@ -80,10 +80,9 @@ The search ends at code 31 with the count below the target, as at slow_hot, and 
 
 ## Mismatch samples
 
-Row cal_mc asks for 30 fixed-seed mismatch samples at tt. The first eight come from
-`signoff sim signoff/characterise.toml cal --corner tt --samples 30 -j 7`, started on 2026-12-26
-on commit dbce67e with seven runs at a time on the machine. Samples 9 to 30 of that run had not
-ended when this table was written.
+Row cal_mc asks for 30 fixed-seed mismatch samples at tt. They ran with
+`signoff sim signoff/characterise.toml cal --corner tt --samples 30 -j 7` on 2026-12-26 on
+commit dbce67e, with up to eight runs at a time on the machine.
 
 | Sample | code | error_pct | count | cal_us | ngspice_cpu_s |
 |---|---|---|---|---|---|
@@ -95,18 +94,49 @@ ended when this table was written.
 | 6 | 30 | +0.027 | 400 | 24.83 | 2140 |
 | 7 | 27 | −0.000 | 400 | 24.83 | 2095 |
 | 8 | 31 | −1.601 | 394 | 24.83 | 2146 |
+| 9 | 29 | +0.445 | 402 | 32.58 | 2702 |
+| 10 | 30 | +0.037 | 401 | 32.58 | 2776 |
+| 11 | 26 | −0.040 | 400 | 24.83 | 2150 |
+| 12 | 30 | −0.000 | 400 | 24.83 | 2014 |
+| 13 | 25 | −0.110 | 400 | 32.58 | 2605 |
+| 14 | 28 | −0.398 | 398 | 32.58 | 2855 |
+| 15 | 27 | +0.396 | 401 | 32.58 | 2810 |
+| 16 | 31 | +0.190 | 400 | 24.83 | 2216 |
+| 17 | 27 | +0.271 | 401 | 32.58 | 2881 |
+| 18 | 31 | −0.394 | 399 | 24.83 | 2228 |
+| 19 | 26 | +0.358 | 401 | 32.58 | 2773 |
+| 20 | 26 | −0.362 | 399 | 32.58 | 2823 |
+| 21 | 28 | +0.079 | 400 | 24.83 | 2147 |
+| 22 | 28 | +0.141 | 401 | 32.58 | 2706 |
+| 23 | 28 | +0.160 | 401 | 32.58 | 2698 |
+| 24 | 27 | −0.424 | 398 | 32.58 | 2680 |
+| 25 | 27 | −0.032 | 400 | 24.83 | 2068 |
+| 26 | 28 | +0.144 | 400 | 24.83 | 2157 |
+| 27 | 25 | −0.336 | 399 | 32.58 | 2677 |
+| 28 | 31 | +0.350 | 401 | 32.58 | 2740 |
+| 29 | 27 | +0.355 | 401 | 32.58 | 2756 |
+| 30 | 28 | +0.000 | 400 | 24.83 | 2077 |
 
 Sample 8 fails row cal_mc: the search ends at code 31 with the count below the target, and
-code 31 runs 1.60 % under 32 MHz, so no code brings it within ±1 %. Sample 4 also needs code 31
-and ends 0.95 % slow. The extracted cells' 10.6 % leaves the tt codes little room at the top of
-the trim range (`miss:extracted_ramp`).
+code 31 runs 1.60 % under 32 MHz, so no code brings it within ±1 %. The other 29 samples lie
+from −0.950 % to +0.445 %. Samples 4, 8, 16, 18 and 28 all need code 31, and sample 4 ends
+0.95 % slow. Over the 30 samples the chosen code runs from 25 to 31 about the nominal 28, and
+the extracted cells' 10.6 % leaves little room at the top of the trim range
+(`miss:extracted_ramp`).
 
 An earlier run of the first five samples with `--samples 5 -j 4`, on the working tree that was
-committed as af140cf, chose the same codes and counts, with error_pct within 0.004 % of the
+committed as af140cf, chose the same codes and counts, with error_pct within 0.002 % of the
 table (+0.119 % and +0.209 % for samples 1 and 5). Its nominal run gave the figures of the
 corner table above, and the nominal run of the command above gave code 28, count 401 and
 +0.124 % at tt. The ngspice CPU times above are longer than that run's 1250 s to 1730 s,
-because eight runs shared the machine.
+because up to eight runs shared the machine.
+
+Samples 7, 12 and 30, and fs_cap_bcs in the corner table, read an error of 0.000 % with a count
+of exactly 400, zero to within 1e-12 %. The mismatch spread alone cannot place four runs there, so
+the period after DONE is probably pulled onto a quarter of the reference period, for instance
+by the time points that each reference edge forces on the solver. The pull was not measured.
+Samples that read −0.032 %, +0.027 % and +0.037 % were not pulled onto zero, which suggests a
+reach of a few hundredths of a percent, far inside the ±1 % of rows cal and cal_mc.
 
 ## Check against the osc bench
 
